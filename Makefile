@@ -6,8 +6,9 @@ PYTHON := .venv/bin/python
 CONFIG := signoff/hemiq.toml
 RUNS := build/signoff/hemiq.sim.modulator/spec/modulator
 JOBS ?= $(shell nproc)
+HEMIQ_JOBS ?= $(shell echo $$(( $$(nproc) + 4 )))
 
-.PHONY: setup tables loop unit modulator test signoff-hemiq signoff-quantizer clean
+.PHONY: setup tables loop unit modulator crossings test signoff-hemiq signoff-quantizer clean
 
 setup: .venv/ready
 
@@ -29,17 +30,29 @@ modulator: setup
 	signoff sim $(CONFIG) modulator --corner tt
 	$(PYTHON) scripts/plot_spectrum.py $(RUNS)/tt/codes.txt doc/spectrum.png
 
-# Run both configurations side by side. The quantizer's own runs are short and fit beside the
-# modulator's four corners, which set the time.
+# Run each block's shortest bench at the crossings of the supply, temperature and process
+# ranges, with the passives crossed against the process. Its results are kept in
+# doc/crossings.rst, and it is not part of CI.
+CROSSINGS := ss_low_cold,ss_low_hot,ss_high_cold,ss_high_hot,ff_low_cold,ff_low_hot,ff_high_cold,ff_high_hot
+
+crossings: setup
+	mkdir -p build
+	signoff sim -j $(JOBS) --out build/crossings crossings/crossings.toml ota1_loop ota1_cmfb ota2_loop \
+		ota2_cmfb loop_step coarse_cm quantizer_timing dac_step --corner $(CROSSINGS) 2>&1 | tee build/crossings.log
+
+# Run both configurations side by side
+# The modulator's four corners set the time, and signoff starts the rows in the order of the
+# locked limits, where the quantizer's long benches come first. Four slots more than the cores
+# start the modulator at once, and the quantizer's own runs yield to it.
 test: unit
 	mkdir -p build
 	$(MAKE) --no-print-directory -j 2 signoff-hemiq signoff-quantizer
 
 signoff-hemiq: setup
-	signoff run -j $(JOBS) signoff/hemiq.toml 2>&1 | tee build/signoff-hemiq.log
+	signoff run -j $(HEMIQ_JOBS) signoff/hemiq.toml 2>&1 | tee build/signoff-hemiq.log
 
 signoff-quantizer: setup
-	signoff run -j 2 signoff/quantizer.toml 2>&1 | tee build/signoff-quantizer.log
+	nice -n 10 signoff run -j 2 signoff/quantizer.toml 2>&1 | tee build/signoff-quantizer.log
 
 clean:
 	rm -rf build .venv

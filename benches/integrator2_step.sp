@@ -20,10 +20,10 @@ vx1n x1n_s 0 pwl(0 0.45 {tstep} 0.45 {tstep + edge} {0.45 - vstep / 2})
 rx1p x1p_s x1p 50
 rx1n x1n_s x1n 50
 
-* second integrator with the quantizer's 200 fF per side
-xint2 x1p x1n yp yn vcmq ibota2 vdd 0 integrator2
-xquantp yp 0 cparasitic c=200f
-xquantn yn 0 cparasitic c=200f
+* second integrator with the quantizer's 610 fF per side
+xint2 x1p x1n yp yn vcmq ibota2 0 vdd 0 integrator2
+xquantp yp 0 cparasitic c=610f
+xquantn yn 0 cparasitic c=610f
 
 * replicate the passives on a held virtual ground for the ideal response
 * The copy of x1 drives kit devices of the same size, so the ideal follows the corner's R2, C2
@@ -31,8 +31,8 @@ xquantn yn 0 cparasitic c=200f
 vground ground 0 dc 0.45
 ecopy xcopy ground x1p x1n 1
 xr2copy xcopy vr2 0 rppd w=1u l=38.42u b=0
-xcffcopy xcopy vcff cap_cmim w=24.03u l=24.03u
-xc2copy xcopy vc2 cap_cmim w=21.16u l=21.16u
+xcffcopy xcopy vcff cap_cmim w=21.96u l=21.96u
+xc2copy xcopy vc2 cap_cmim w=18.67u l=18.67u
 vr2 vr2 0 dc 0.45
 vcff vcff 0 dc 0.45
 vc2 vc2 0 dc 0.45

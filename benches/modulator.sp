@@ -1,4 +1,4 @@
-Hemiq modulator, 16 start-up periods and 256 with a -3 dBFS tone
+Hemiq modulator, 4 periods from reset and 256 with a -3 dBFS tone
 .include sources.inc
 .include ../spice/integrator1.spice
 .include ../spice/integrator2.spice
@@ -46,16 +46,25 @@ vmeas_ibota1 ibota1_b ibota1 0
 vmeas_ibota2 ibota2_b ibota2 0
 vmeas_ibdac ibdac_b ibdac 0
 
+* start OTA1's outputs at the common mode
+* The operating point with the reset closed can settle with x1 at VDD and OTA1's pair cut off.
+.ic v(xdut.x1p)=0.45 v(xdut.x1n)=0.45 v(xdut.xint1.zp)=0.45 v(xdut.xint1.zn)=0.45
+
+* integrator reset, released after the first period
+vrst rst_s 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
+rrst rst_s rst 50
+
 * clocks, 100 ps edges through 50 Ohm
+* CLKD leads t0 + T/2 by the segment registers' 0.15 ns at tt.
 vclkc clkc_s 0 pulse(0 {vdd} -50p 100p 100p 5.5n {period})
 vclks clks_s 0 pulse({vdd} 0 1.5125n 100p 100p 3.3375n {period})
-vclkd clkd_s 0 pulse(0 {vdd} 4.6375n 100p 100p 3.025n {period})
+vclkd clkd_s 0 pulse(0 {vdd} 4.4875n 100p 100p 3.025n {period})
 rclkc clkc_s clkc 50
 rclks clks_s clks 50
 rclkd clkd_s clkd 50
 
 xdut vinp vinn vcmi vcmq vrefp vrefn vc1p vc1n vc2p vc2n vc3p vc3n
-+ ibota1 ibota2 ibdac clkc clks clkd c0 c1 c2 f0 f1 f2 vdd 0 hemiq
++ ibota1 ibota2 ibdac clkc clks clkd rst c0 c1 c2 f0 f1 f2 vdd 0 hemiq
 
 * use KLU at the default tolerance for this run alone
 * With about 690 transistors the run took over 2 s of CPU a nanosecond with the sparse solver
@@ -66,7 +75,7 @@ xdut vinp vinn vcmi vcmq vrefp vrefn vc1p vc1n vc2p vc2n vc3p vc3n
 set wr_singlescale
 set wr_vecnames
 save v(c0) v(c1) v(c2) v(f0) v(f1) v(f2) v(xdut.yp) v(xdut.yn) i(vdd) i(vmeas_vrefp) i(vmeas_vrefn) i(vmeas_vc1p) i(vmeas_vc1n) i(vmeas_vc2p) i(vmeas_vc2n) i(vmeas_vc3p) i(vmeas_vc3n) i(vmeas_vcmi) i(vmeas_vcmq) i(vmeas_ibota1) i(vmeas_ibota2) i(vmeas_ibdac)
-tran 20p 1702n
+tran 20p 1627n
 wrdata modulator.dat v(c0) v(c1) v(c2) v(f0) v(f1) v(f2) v(xdut.yp) v(xdut.yn) i(vdd) i(vmeas_vrefp) i(vmeas_vrefn) i(vmeas_vc1p) i(vmeas_vc1n) i(vmeas_vc2p) i(vmeas_vc2n) i(vmeas_vc3p) i(vmeas_vc3n) i(vmeas_vcmi) i(vmeas_vcmq) i(vmeas_ibota1) i(vmeas_ibota2) i(vmeas_ibdac)
 .endc
 .end

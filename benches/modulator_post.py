@@ -12,7 +12,7 @@ from hemiq import measure  # noqa: E402
 PERIOD = 6.25e-9
 FINE_SAMPLE = 1.5625e-9
 OUTPUT_EDGE = 7.8125e-9
-SKIPPED = 16
+SKIPPED = 4
 CYCLES = 256
 PORTS = ["vrefp", "vrefn", "vc1p", "vc1n", "vc2p", "vc2n", "vc3p", "vc3n",
          "vcmi", "vcmq", "ibota1", "ibota2", "ibdac"]
@@ -61,7 +61,7 @@ def main():
     periods = np.arange(SKIPPED, SKIPPED + CYCLES)
     codes = codes_at(record, OUTPUT_EDGE + periods * PERIOD, vdd)
 
-    # Start from the operating point, where both integrators rail
+    # Periods from the reset
     start_codes = codes_at(record, OUTPUT_EDGE + np.arange(SKIPPED) * PERIOD, vdd)
 
     # Coarse-to-fine drift of y

@@ -19,14 +19,15 @@ xbias1 ibota1 0 bias_source current=20u
 xbias2 ibota2 0 bias_source current=20u
 
 * open the first integrator at OTA1's gates
-xnetwork vinp vinn vgp vgn x1p x1n 0 integrator1_network
+xnetwork vinp vinn vgp vgn zp zn x1p x1n 0 integrator1_network
+xreset vgp vgn zp zn x1p x1n 0 vdd 0 integrator1_reset
 xota gaten gatep x1p x1n vcmi ibota1 vdd 0 ota1
 
 * load the virtual grounds with the DAC's switches and sinks
-* The DAC's 19 units cannot sit at a balanced code in an operating point, so its measured
-* 70 fF per side stands in for it here.
-xdacp vgp 0 cparasitic c=70f
-xdacn vgn 0 cparasitic c=70f
+* The DAC's 19 units cannot sit at a balanced code in an operating point, so its capacitance
+* stands in for it here, 100 fF per side as an AC probe on its outputs reads at 100 MHz.
+xdacp vgp 0 cparasitic c=100f
+xdacn vgn 0 cparasitic c=100f
 
 * inject differentially, voltage run first
 vprobep gatep vgp dc 0 ac 0.5
@@ -35,11 +36,11 @@ iprobep 0 vgp dc 0 ac 0
 iproben 0 vgn dc 0 ac 0
 
 * load with the second integrator
-xint2 x1p x1n yp yn vcmq ibota2 vdd 0 integrator2
+xint2 x1p x1n yp yn vcmq ibota2 0 vdd 0 integrator2
 
-* stand in for the quantizer: 19 x 10 fF of array, switches and three comparator inputs per side
-xquantp yp 0 cparasitic c=250f
-xquantn yn 0 cparasitic c=250f
+* stand in for the quantizer, 610 fF per side as it loads y while its array tracks
+xquantp yp 0 cparasitic c=610f
+xquantn yn 0 cparasitic c=610f
 
 .control
 save v(vgp) v(vgn) v(gatep) v(gaten) v(x1p) v(x1n) i(vprobep) i(vproben)

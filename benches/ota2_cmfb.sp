@@ -21,16 +21,17 @@ xbias1 ibota1 0 bias_source current=20u
 xbias2 ibota2 0 bias_source current=20u
 
 * drive the second integrator from the first
-xint1 vinp vinn vgp vgn x1p x1n vcmi ibota1 vdd 0 integrator1
+xint1 vinp vinn vgp vgn x1p x1n vcmi ibota1 0 vdd 0 integrator1
 
 * load the virtual grounds with the DAC's switches and sinks
-* The DAC's 19 units cannot sit at a balanced code in an operating point, so its measured
-* 70 fF per side stands in for it here.
-xdacp vgp 0 cparasitic c=70f
-xdacn vgn 0 cparasitic c=70f
+* The DAC's 19 units cannot sit at a balanced code in an operating point, so its capacitance
+* stands in for it here, 100 fF per side as an AC probe on its outputs reads at 100 MHz.
+xdacp vgp 0 cparasitic c=100f
+xdacn vgn 0 cparasitic c=100f
 
 * open OTA2's CM loop at its sense node
 xnetwork x1p x1n sump sumn yp yn 0 integrator2_network
+xreset sump sumn yp yn 0 vdd 0 integrator2_reset
 xamplifier sumn sump yp yn vsense_network cmc cmdump pbias2 ibota2 vdd 0 ota2_amplifier
 xcmfb vsense_gate vcmq cmc cmdump pbias2 vdd 0 ota2_cmfb
 
@@ -38,9 +39,9 @@ xcmfb vsense_gate vcmq cmc cmdump pbias2 vdd 0 ota2_cmfb
 vprobe vsense_gate vsense_network dc 0 ac 1
 iprobe 0 vsense_network dc 0 ac 0
 
-* stand in for the quantizer: 19 x 10 fF of array, switches and three comparator inputs per side
-xquantp yp 0 cparasitic c=250f
-xquantn yn 0 cparasitic c=250f
+* stand in for the quantizer, 610 fF per side as it loads y while its array tracks
+xquantp yp 0 cparasitic c=610f
+xquantn yn 0 cparasitic c=610f
 
 .control
 save v(vsense_network) v(vsense_gate) i(vprobe)

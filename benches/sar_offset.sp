@@ -15,21 +15,21 @@ rinn inns inn 2k
 xtopp inp 0 cparasitic c=270f
 xtopn inn 0 cparasitic c=270f
 
-* comparator clock from the logic's NOR gate, one decision of 1.5 ns
-vclock clksrc 0 pulse(0 {vdd} 0.5n 100p 100p 1.5n 5n)
-rclock clksrc clk 300
+* run from the logic's NOR gate for one window of 1.5 ns
+* The comparator clocks itself while run is high, so every decision in the window is the same.
+vrun runsrc 0 pulse(0 {vdd} 0.5n 100p 100p 1.5n 5n)
+rrun runsrc run 300
 
 * the comparator with the SAR logic's gate load on its outputs
-xdut inp inn clk outp outn valid vdd 0 sar_comparator
-xloadp outp 0 cparasitic c=10f
-xloadn outn 0 cparasitic c=10f
-xloadv valid 0 cparasitic c=8f
+xdut inp inn run outp outn vdd 0 sar_comparator
+xloadp outp 0 cparasitic c=12f
+xloadn outn 0 cparasitic c=12f
 
 .control
 echo "searching the SAR comparator's threshold"
 save v(outp) v(outn)
 
-* bisect the differential input, reading the decision at the end of the clock pulse
+* bisect the differential input, reading which output pulsed in the window
 * Shell variables carry the bounds, because vectors made by let stay in the plot of one run.
 set low = -0.03
 set high = 0.03
@@ -38,8 +38,7 @@ repeat 14
   set trial = "$&middle"
   alter vdiff dc = $trial
   tran 10p 2n
-  let last = length(time) - 1
-  if v(outp)[last] > v(outn)[last]
+  if vecmax(v(outp)) > vecmax(v(outn))
     set high = $trial
   else
     set low = $trial

@@ -15,16 +15,16 @@ OSR = 16
 BAND = 5e6
 LEVELS = 20
 FULL_SCALE_LSB = 8.0
-OUT_OF_BAND_GAIN = 2.0
+OUT_OF_BAND_GAIN = 2.5
 
 # Settling of the two closed integrators, as first-order lags on x1 and y, and the DAC's delay
-# from CLKD. Loops designed for out-of-band gains of 3 and 2.5 limit-cycled at RC x 0.81 with
-# the lags that the transistor integrators show, so the gain is held to 2, and the coefficients
-# are matched for a loop delay of half a period plus the DAC delay plus 0.6 ns of the lags.
-LAG_X1 = 0.5e-9
-LAG_Y = 1.0e-9
-DAC_DELAY = 0.4e-9
-DESIGN_DELAY = 0.5 + (DAC_DELAY + 0.6e-9) / T
+# past t0 + T/2. CLKD leads t0 + T/2 by the segment registers' delay, so the DAC delay is zero
+# at tt. The coefficients are matched for half a period plus 0.5 ns of the lags. An out-of-band
+# gain of 3 reached end-code runs of 3 with a full-scale tone at RC x 0.81, so 2.5 is used.
+LAG_X1 = 0.3e-9
+LAG_Y = 0.5e-9
+DAC_DELAY = 0.0
+DESIGN_DELAY = 0.5 + (DAC_DELAY + 0.5e-9) / T
 
 # Passive choices
 R1 = 5e3
@@ -148,6 +148,10 @@ def main():
         runs = measure.end_run_max(codes, LEVELS)
         print(f"RC x {scale:.2f}: SQNR {sqnr:.1f} dB at -3 dBFS, end-code run {runs}, "
               f"coarse-to-fine drift {np.max(np.abs(drift)) * 75:.0f} mV", flush=True)
+
+    # check stability with a full-scale tone at the fast passives
+    codes, _ = simulate(values, FULL_SCALE_LSB * 0.999, cycles, rc_scale=0.81, tone_bin=49)
+    print(f"RC x 0.81, full-scale tone: end-code run {measure.end_run_max(codes, LEVELS)}")
 
 
 if __name__ == "__main__":

@@ -1,21 +1,23 @@
 * Feedback DAC
 .subckt dac c1 c2 c3 f2 f1 f0 clkd qc1 qc2 qc3 qf2 qf1 qf0 iop ion ibdac vdd vss
 
-* clock buffer
-xclockin_n clockb clkd vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ drives 12 transmission gates and the second stage, 30 fF in 40 ps
-xclockin_p clockb clkd vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 2:1 for equal edges
-xclockout_n clock clockb vss vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ drives 12 transmission gates and wire, 25 fF in 30 ps
-xclockout_p clock clockb vdd vdd sg13_lv_pmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.7u ps=12.7u  $ 2:1 for equal edges
-xwclock clock vss cparasitic c=10f
-xwclockb clockb vss cparasitic c=10f
+* latch clock
+* The data latches close two gates after CLKD rises and open two gates after it falls, so a
+* latch never changes while the switch-gate pull-downs still conduct.
+xlatch_clock_in clockb clkd vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ drives the second stage, 17 fF
+xlatch_clock_ip clockb clkd vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 2:1 for equal edges
+xlatch_clock_on latch_clock clockb vss vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ drives 12 latch gates and wire, 85 fF in 50 ps
+xlatch_clock_op latch_clock clockb vdd vdd sg13_lv_pmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.7u ps=12.7u  $ 2:1 for equal edges
+xwclockb clockb vss cparasitic c=2f
+xwlatch_clock latch_clock vss cparasitic c=10f
 
 * segment registers and switch drivers
-xsegc1 c1 clock clockb qc1 dpc1 dnc1 vdd vss dac_segment
-xsegc2 c2 clock clockb qc2 dpc2 dnc2 vdd vss dac_segment
-xsegc3 c3 clock clockb qc3 dpc3 dnc3 vdd vss dac_segment
-xsegf2 f2 clock clockb qf2 dpf2 dnf2 vdd vss dac_segment
-xsegf1 f1 clock clockb qf1 dpf1 dnf1 vdd vss dac_segment
-xsegf0 f0 clock clockb qf0 dpf0 dnf0 vdd vss dac_segment
+xsegc1 c1 clkd latch_clock qc1 dpc1 dnc1 vdd vss dac_segment
+xsegc2 c2 clkd latch_clock qc2 dpc2 dnc2 vdd vss dac_segment
+xsegc3 c3 clkd latch_clock qc3 dpc3 dnc3 vdd vss dac_segment
+xsegf2 f2 clkd latch_clock qf2 dpf2 dnf2 vdd vss dac_segment
+xsegf1 f1 clkd latch_clock qf1 dpf1 dnf1 vdd vss dac_segment
+xsegf0 f0 clkd latch_clock qf0 dpf0 dnf0 vdd vss dac_segment
 
 * unit cells, 4 4 4 4 2 1
 xunit1 dpc1 dnc1 iop ion vbp vbc vdd dac_unit
@@ -50,46 +52,48 @@ xsinkn sinkn ibdac vss vss sg13_lv_nmos w=2u l=2u m=19 ad=0.68p as=0.68p pd=4.68
 xbias ibdac vbp vbc vbnc vdd vss dac_bias
 
 * wire loads
+xwclkd clkd vss cparasitic c=15f
 xwiop iop vss cparasitic c=10f
 xwion ion vss cparasitic c=10f
 .ends dac
 
-* Segment register and make-before-break switch driver
-.subckt dac_segment d clock clockb q dp dn vdd vss
+* Segment register and switch driver
+.subckt dac_segment d clkd latch_clock q dp dn vdd vss
 
-* master latch, open while clock is low
-xmaster_tn d clockb master vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ passes a rail-to-rail input in 50 ps
-xmaster_tp d clock master vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ passes a rail-to-rail input in 50 ps
-xmaster_in masterb master vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ minimum inverter
-xmaster_ip masterb master vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ minimum inverter
-xmaster_fn masterf masterb vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u  $ keeper
-xmaster_fp masterf masterb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ keeper
-xmaster_kn masterf clock master vss sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u  $ closes the loop while clock is high
-xmaster_kp masterf clockb master vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u  $ closes the loop while clock is high
+* data latch, open while the latch clock is low
+xlatchp_clock latchp_top latch_clock vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ series pair, 25 fF in 45 ps at tt, sets the setup time
+xlatchp_data latchp d latchp_top vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ series pair, 25 fF in 45 ps at tt, sets the setup time
+xlatchp_pull latchp d vss vss sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u  $ single device, 25 fF in 30 ps
 
-* slave latch, open while clock is high
-xslave_tn masterb clock slave vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ passes the master in 50 ps
-xslave_tp masterb clockb slave vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ passes the master in 50 ps
-xslave_in q slave vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ drives the output port and 10 fF
-xslave_ip q slave vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 2:1 for equal edges
-xslave_fn qb q vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ keeper and complement for the driver
-xslave_fp qb q vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ keeper and complement for the driver
-xslave_kn qb clockb slave vss sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u  $ closes the loop while clock is low
-xslave_kp qb clock slave vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u  $ closes the loop while clock is low
+* complement latch
+xlatchn_clock latchn_top latch_clock vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ series pair, 25 fF in 45 ps at tt, sets the setup time
+xlatchn_data latchn latchp latchn_top vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ series pair, 25 fF in 45 ps at tt, sets the setup time
+xlatchn_pull latchn latchp vss vss sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u  $ single device, 25 fF in 30 ps
 
-* cross-coupled NOR pair
-* Each gate output rises only after the other has fallen, so a switch turns off only once
-* its partner is on and the cascode never loses its current path.
-xdn_na dn q vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ pulls 16 fF of switch gates down in 40 ps
-xdn_nb dn dp vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ pulls 16 fF of switch gates down in 40 ps
-xdn_pa dn_mid q vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ series pair, a slower release
-xdn_pb dn dp dn_mid vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ series pair, a slower release
-xdp_na dp qb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ pulls 16 fF of switch gates down in 40 ps
-xdp_nb dp dn vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ pulls 16 fF of switch gates down in 40 ps
-xdp_pa dp_mid qb vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ series pair, a slower release
-xdp_pb dp dn dp_mid vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ series pair, a slower release
+* positive switch gate
+* The clocked device sits at the gate net and the latch device at the rail, so a latch that
+* changes while CLKD is low does not reach the switch. The gate rises only through the other
+* gate, once that one is low, which keeps one switch of the pair on at every instant.
+xdp_clock dp clkd dp_foot vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ series pair, 25 fF of switch gates down to 0.2 V in 50 ps at tt
+xdp_pull dp_foot latchp vss vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.7u ps=10.7u  $ wider than the clocked device, so the clock edge sets the timing
+xdp_hold dp_top latchp vdd vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ series pair, weaker than the pull-down for a late release
+xdp_push dp dn dp_top vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ series pair, narrow since it loads the other gate
+xdp_keep dp dn vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ holds the on gate low against CLKD feedthrough
+
+* negative switch gate
+xdn_clock dn clkd dn_foot vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ series pair, 25 fF of switch gates down to 0.2 V in 50 ps at tt
+xdn_pull dn_foot latchn vss vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.7u ps=10.7u  $ wider than the clocked device, so the clock edge sets the timing
+xdn_hold dn_top latchn vdd vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ series pair, weaker than the pull-down for a late release
+xdn_push dn dp dn_top vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ series pair, narrow since it loads the other gate
+xdn_keep dn dp vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ holds the on gate low against CLKD feedthrough
+
+* register output
+xq_n q dn vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ drives 20 fF within half a period
+xq_p q dn vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 2:1 for equal edges
 
 * wire loads
+xwlatchp latchp vss cparasitic c=1f
+xwlatchn latchn vss cparasitic c=1f
 xwdp dp vss cparasitic c=5f
 xwdn dn vss cparasitic c=5f
 .ends dac_segment

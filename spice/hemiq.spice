@@ -1,10 +1,10 @@
 * Hemiq modulator
 .subckt hemiq vinp vinn vcmi vcmq vrefp vrefn vc1p vc1n vc2p vc2n vc3p vc3n
-+ ibota1 ibota2 ibdac clkc clks clkd c0 c1 c2 f0 f1 f2 vdd vss
++ ibota1 ibota2 ibdac clkc clks clkd rst c0 c1 c2 f0 f1 f2 vdd vss
 
 * loop filter
-xint1 vinp vinn vgp vgn x1p x1n vcmi ibota1 vdd vss integrator1
-xint2 x1p x1n yp yn vcmq ibota2 vdd vss integrator2
+xint1 vinp vinn vgp vgn x1p x1n vcmi ibota1 rst vdd vss integrator1
+xint2 x1p x1n yp yn vcmq ibota2 rst vdd vss integrator2
 
 * PSQ quantizer
 xquant yp yn vcmq vrefp vrefn vc1p vc1n vc2p vc2n vc3p vc3n clkc clks
@@ -26,4 +26,5 @@ xw_qc3 qc3 vss cparasitic c=10f
 xw_qf2 qf2 vss cparasitic c=10f
 xw_qf1 qf1 vss cparasitic c=10f
 xw_qf0 qf0 vss cparasitic c=10f
+xw_rst rst vss cparasitic c=10f
 .ends hemiq

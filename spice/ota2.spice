@@ -4,16 +4,16 @@
 .subckt ota2_amplifier inp inn outp outn vsense cmc cmdump pbias ibias vdd vss
 
 * bias from ibias (20 uA into xmnb)
-xmnb ibias ibias vss vss sg13_lv_nmos w=1.4u l=0.3u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u $ gm/ID 10 at 20 uA
-xmn1 pbias ibias vss vss sg13_lv_nmos w=1.4u l=0.3u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u $ copy of xmnb, 20 uA
-xmn2 pbias2 ibias vss vss sg13_lv_nmos w=1.4u l=0.3u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u $ copy of xmnb, 20 uA
+xmnb ibias ibias vss vss sg13_lv_nmos w=4.67u l=1u ng=1 ad=1.59p as=1.59p pd=10.02u ps=10.02u $ gm/ID 10 at 20 uA, L 1 um so the copies hold at 1.32 V
+xmn1 pbias ibias vss vss sg13_lv_nmos w=4.67u l=1u ng=1 ad=1.59p as=1.59p pd=10.02u ps=10.02u $ copy of xmnb, 20 uA
+xmn2 pbias2 ibias vss vss sg13_lv_nmos w=4.67u l=1u ng=1 ad=1.59p as=1.59p pd=10.02u ps=10.02u $ copy of xmnb, 20 uA
 xmb1 pbias pbias vdd vdd sg13_lv_pmos w=16.8u l=0.2u ng=2 ad=4.28p as=4.28p pd=26.2u ps=26.2u $ gm/ID 18 at 20 uA, low VSG for the tail
 xmb3 pbias2 pbias2 vdd vdd sg13_lv_pmos w=5.16u l=0.2u ng=1 ad=1.75p as=1.75p pd=11u ps=11u $ gm/ID 12 at 20 uA
 
 * input stage
 xm0 tail pbias vdd vdd sg13_lv_pmos w=336u l=0.2u ng=40 ad=60p as=60p pd=367u ps=367u $ 20 x xmb1, 400 uA
-xm1 stage1p inp tail tail sg13_lv_pmos w=116u l=0.2u ng=8 ad=24.7p as=24.7p pd=148u ps=148u $ gm/ID 16, 3.2 mS, 3.4 GHz with the 0.15 pF Cc
-xm2 stage1n inn tail tail sg13_lv_pmos w=116u l=0.2u ng=8 ad=24.7p as=24.7p pd=148u ps=148u $ matched to xm1
+xm1 stage1p inp tail tail sg13_lv_pmos w=232u l=0.2u ng=16 ad=49.4p as=49.4p pd=296u ps=296u $ gm/ID 19, 4.0 mS, low VSG keeps the tail in saturation at ss_cold
+xm2 stage1n inn tail tail sg13_lv_pmos w=232u l=0.2u ng=16 ad=49.4p as=49.4p pd=296u ps=296u $ matched to xm1
 xm3a stage1p cmdump vss vss sg13_lv_nmos w=5.6u l=0.3u ng=4 ad=1.43p as=1.43p pd=10.4u ps=10.4u $ 2 x xmd2, 80 uA, the 2:3 split sets the CM loop gain
 xm3b stage1p cmc vss vss sg13_lv_nmos w=8.4u l=0.3u ng=6 ad=1.9p as=1.9p pd=14.5u ps=14.5u $ 3 x xmd1, 120 uA, L 0.3 for gain
 xm4a stage1n cmdump vss vss sg13_lv_nmos w=5.6u l=0.3u ng=4 ad=1.43p as=1.43p pd=10.4u ps=10.4u $ matched to xm3a
@@ -22,16 +22,16 @@ xw1p stage1p vss cparasitic c=2f
 xw1n stage1n vss cparasitic c=2f
 
 * output stage
-xm6p outp stage1p vss vss sg13_lv_nmos w=98u l=0.13u ng=10 ad=20p as=20p pd=122u ps=122u $ gm/ID 13, 11.7 mS, fT 12 GHz
-xm6n outn stage1n vss vss sg13_lv_nmos w=98u l=0.13u ng=10 ad=20p as=20p pd=122u ps=122u $ matched to xm6p
-xm7p outp pbias2 vdd vdd sg13_lv_pmos w=221.9u l=0.2u ng=24 ad=40.9p as=40.9p pd=249u ps=249u $ 43 x xmb3, 860 uA
-xm7n outn pbias2 vdd vdd sg13_lv_pmos w=221.9u l=0.2u ng=24 ad=40.9p as=40.9p pd=249u ps=249u $ 43 x xmb3, 860 uA
+xm6p outp stage1p vss vss sg13_lv_nmos w=114u l=0.13u ng=12 ad=23.3p as=23.3p pd=142u ps=142u $ gm/ID 13, 15 mS for the quantizer's 0.6 pF
+xm6n outn stage1n vss vss sg13_lv_nmos w=114u l=0.13u ng=12 ad=23.3p as=23.3p pd=142u ps=142u $ matched to xm6p
+xm7p outp pbias2 vdd vdd sg13_lv_pmos w=258u l=0.2u ng=50 ad=44.7p as=44.7p pd=280u ps=280u $ 50 x xmb3, 1.15 mA
+xm7n outn pbias2 vdd vdd sg13_lv_pmos w=258u l=0.2u ng=50 ad=44.7p as=44.7p pd=280u ps=280u $ matched to xm7p
 
 * Miller compensation
-xccp outp millerp cap_cmim w=10u l=10u $ 0.15 pF, gm1 / (2 pi Cc) = 3.4 GHz
-xccn outn millern cap_cmim w=10u l=10u $ 0.15 pF
-xrcp millerp stage1p vss rppd w=2u l=0.88u b=0 $ 150 Ohm, left-half-plane zero
-xrcn millern stage1n vss rppd w=2u l=0.88u b=0 $ 150 Ohm
+xccp outp millerp cap_cmim w=8.89u l=8.89u $ 0.12 pF, gm1 / (2 pi Cc) = 5.3 GHz
+xccn outn millern cap_cmim w=8.89u l=8.89u $ 0.12 pF
+xrcp millerp stage1p vss rppd w=2u l=2.81u b=0 $ 400 Ohm, left-half-plane zero near 4 GHz
+xrcn millern stage1n vss rppd w=2u l=2.81u b=0 $ 400 Ohm
 
 * output CM sense, divided to 0.83 so that it sits at the input stage's 0.45 V at 1.08 V
 xrsp outp vsense vss rppd w=0.5u l=77.57u b=0 $ 40 kOhm, light load on the output

@@ -68,9 +68,9 @@ def test_figures_of_a_known_record(tmp_path):
     assert figures["end_run_max"] == 4
     assert figures["power_mw"] == pytest.approx(2.412, rel=1e-3)
     assert figures["drift_max_mv"] == pytest.approx(40.0, rel=1e-3)
-    assert figures["start_end_run"] == 5
+    assert figures["start_end_run"] == 1
     written = np.loadtxt(tmp_path / "codes.txt")
-    assert list(written[:5]) == list(codes[16:21])
+    assert list(written[:5]) == list(codes[4:9])
 
 
 def test_codes_are_taken_from_the_period_before_each_output_edge(tmp_path):
@@ -79,7 +79,7 @@ def test_codes_are_taken_from_the_period_before_each_output_edge(tmp_path):
     run_post(tmp_path)
     written = np.loadtxt(tmp_path / "codes.txt")
     assert len(written) == 256
-    assert list(written) == list(codes[16:272])
+    assert list(written) == list(codes[4:260])
 
 
 def test_a_missing_column_fails(tmp_path):
