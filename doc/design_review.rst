@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, and a second reading of the plan and the
-specification added three cases later. Each row gives the failing case, its severity, what was
+The plan was reviewed before any circuit was drawn, a second reading of the plan and the
+specification added three cases later, and the first cut's measured figures were reviewed once
+more. Each row gives the failing case, its severity, what was
 done about it and the test or run that covers it now. Rows whose cover needs a part that is not
 built yet name that part, and the part stands in ``signoff/pending``.
 
@@ -71,8 +72,8 @@ Plan review
        126 mV.
      - minor
      - The array reconnects at 5.0 ns.
-     - ``quantizer_redundancy`` with back-to-back periods and a source impedance for OTA2's
-       output, and ``modulator``.
+     - ``quantizer_redundancy`` with back-to-back periods and y driven through the second
+       integrator itself, and ``modulator``.
    * - With two inverting integrators, D units steered into the virtual ground fed by VINP give
        positive feedback.
      - minor
@@ -127,3 +128,70 @@ Second reading
        stays in ``signoff/pending``.
      - ``sar_offset`` and ``array_match`` on the schematic. The extracted core comes with the
        layout.
+
+Review of the first cut
+-----------------------
+
+The changed plan (DAC timing, SAR budget, drawn core, CPU time) was reviewed again with the
+first cut's measured figures. The figures in the last column come from the schematic, in the
+runs named there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - The first cut measured 146 mV of coarse-to-fine drift at tt and 254 mV at ss_cold. With
+       a 40 mV coarse offset and 15 mV of fine errors that is 201 mV at tt against the 150 mV
+       redundancy. The drift of each period follows the last DAC step, because only about 40 %
+       of the direct step is in by the coarse strobe.
+     - serious
+     - The DAC update moves to t0 + T/2 (CLKD leads it by the registers' 0.15 ns), and the direct
+       path through OTA1's Rz loop and OTA2 is made faster, so that 80 % of a DAC step is in by
+       the strobe at every corner.
+     - ``loop_step.direct_pct`` at every corner (project row ``direct_step``), then
+       ``modulator.drift_max_mv`` and the goal ``redundancy_used_mv``.
+   * - Halving the modulator's 50 CPU minutes needs about half of its 690 transistors removed.
+       A 590-transistor modulator takes about 43 minutes a corner, and CI 45 minutes or more.
+     - serious
+     - Fewer switching devices in the SAR logic and the segment registers, a reset input on both
+       integrators so that the run starts from a defined state after one period, and a 30-minute
+       budget a corner, timed on a 100 ns slice before a change is committed.
+     - The CPU time of the modulator run (``doc/failures.rst``) and the duration that
+       ``.ci/run`` prints.
+   * - The SAR's start at t0 + 0.2 ns is a tt figure, about 0.31 ns at the slow corners, and
+       three cycles of 0.7 ns end at 3.98 ns, leaving 2 FO4 for the drawn core's wiring.
+     - serious
+     - About 5 FO4 a cycle and the code ready by 3.6 ns at the slow corners on the schematic.
+     - ``quantizer_timing`` on the schematic, then on the extracted core.
+   * - A 5 mV (3 sigma) SAR comparator needs 40 to 115 fF of gate on each top plate, and that
+       capacitance does not follow the MIM corners, so the LSB moves by about 3 % with a 5 fF unit.
+     - serious
+     - A unit near 10 fF with a PMOS input pair, and the LSB scale held to 2 % over the capacitor
+       corners with the gate capacitance fixed.
+     - ``array_match`` and ``quantizer_redundancy`` at every corner, then on the extracted core.
+   * - The timing bench sets y 0.1 mV from the ideal thresholds, but the extracted core has a few
+       millivolts of systematic offset, so the last decision is far quicker than a true 0.1 mV
+       one.
+     - serious
+     - The bench finds each effective threshold on the corner's own netlist and measures 0.1 mV
+       on both sides of it, reporting the real finishing time up to the reset.
+     - ``quantizer_timing`` in both configurations.
+   * - The first cut's loop (out-of-band gain 2, matched for 0.66 T) gives 60.6 dB at -3 dBFS
+       at RC x 1.21 in the behavioural loop, which leaves nothing for noise and mismatch.
+     - serious
+     - The loop is redesigned for an out-of-band gain of 2.5 with lags of 0.3 and 0.5 ns and the
+       DAC at t0 + T/2. ``make loop`` gives 65.1 dB at RC x 1.21 and an end-code run of 2 with a
+       full-scale tone at RC x 0.81. Lags of 0.5 and 1.0 ns made it limit-cycle at RC x 0.81,
+       so the lags are held by ``loop_step``.
+     - ``make loop``, ``loop_step`` for the lags, then the model's SNDR row.
+   * - With CLKD fixed, the registers' delay moves the DAC update later at the slow corners and
+       earlier at ff_cold.
+     - minor
+     - The update is at t0 + T/2 at tt. The new registers move it by +0.026 ns (ss_cold),
+       +0.021 ns (ss_hot) and -0.017 ns (ff_cold) on the schematic (``dac_step``), and the model
+       will take those delays from each corner's block runs.
+     - ``dac_step`` at every corner (project row ``dac_update``), then the model's agreement.

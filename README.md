@@ -28,40 +28,45 @@ the direct path that compensates that delay.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet). The block rows come from
-the CI run of `signoff run signoff/hemiq.toml` at commit d39b41a. The modulator rows come from
-the same run's transistor simulations, with the figures taken from its records by
-`benches/modulator_post.py` as it stands now, because that run's own figure script stopped on a
-CPU-time line that the run log does not carry. Limits are the specification's, and rows marked
+Every figure below comes from the schematic, because no layout is drawn yet. They come from one
+`make test` run of the second-cut sources (the circuits and benches of commit 2ba751b), which
+runs `signoff run` on both configurations. The crossings column comes from one `make crossings`
+run of the same sources (`doc/crossings.rst`). Limits are the specification's, and rows marked
 "project" are the project's own.
 
 | Row | Limit | Figure (worst corner) | Met |
 |---|---|---|---|
 | Whole modulator at tt, longest end-code run | 3 periods | 0 | yes |
 | Whole modulator at every corner, longest end-code run | 3 periods | 0 at every corner | yes |
-| Power at tt (supply, references, bias) | 10 mW | 8.32 mW | yes |
-| First OTA UGBW with its integrator | 320 MHz | 373 MHz (ss_hot) | yes |
-| First OTA UGBW, stretch | 480 MHz | 373 MHz (ss_hot) | no |
-| First integrator loop phase margin | 55 deg | 63.7 deg (ff_cold) | yes |
-| Second integrator loop phase margin | 55 deg | 64.6 deg (ff_cold) | yes |
-| OTA1 and OTA2 common-mode loop margins | 45 deg | 61.0 and 46.0 deg (ss_cold) | yes |
+| Power at tt (supply, references, bias) | 10 mW | 8.69 mW | yes |
+| First OTA UGBW with its integrator | 320 MHz | 739 MHz (ss_hot) | yes |
+| First OTA UGBW, stretch | 480 MHz | 739 MHz (ss_hot) | yes |
+| First integrator loop phase margin | 55 deg | 58.2 deg (ff_cold) | yes |
+| Second integrator loop phase margin | 55 deg | 57.8 deg (ff_cold) | yes |
+| OTA1 and OTA2 common-mode loop margins | 45 deg | 54.2 and 53.7 deg (ss_cold) | yes |
 | Coarse comparator offset, 30 samples | 75 mV (3 sigma) | 22.6 mV | yes |
 | DAC unit error, 30 samples | 0.3 % (sigma) | 0.105 % | yes |
-| Quantizer ready after the coarse strobe | 4.2 ns | 4.69 ns (tt, ss_hot, ss_cold), 3.99 ns (ff_cold) | no |
-| Redundancy, wrong codes in 22 periods | 0 | 14 (ss_hot, ss_cold), 0 (tt, ff_cold) | no |
+| Quantizer ready after the coarse strobe | 4.2 ns | no figure: the search straddles few thresholds at 0.1 mV; periods near thresholds finish by 3.69 ns at tt and 2.99 ns at ff_cold, and by 4.95 ns at ss_hot and ss_cold | no |
+| Redundancy, wrong codes in 22 periods | 0 | 3 (ss_cold), 1 (ss_hot), 0 (tt, ff_cold) | no |
+| Direct step in by the coarse strobe (project) | 80 % | 92.0 % (ss_hot) | yes |
+| DAC update after CLKD (project) | 0.2 ns | 0.172 ns (ss_cold), 0.146 ns at tt | yes |
 | Coarse threshold shift, pair 10 mV off VCMQ (project) | 20 mV | 14.9 mV (ss_cold) | yes |
-| SAR comparator offset, 30 samples (project) | 5 mV (3 sigma) | 7.46 mV | no |
+| SAR comparator offset, 30 samples (project) | 5 mV (3 sigma) | 8.62 mV | no |
 | SAR array step error, 30 samples (project) | 2 % | 0.73 % | yes |
-| Coarse-to-fine drift of y (project) | 150 mV | 146 mV (tt), 231 mV (ss_hot), 254 mV (ss_cold), 70 mV (ff_cold) | no |
+| Coarse-to-fine drift of y (project) | 150 mV | 114.6 mV (ff_cold), 40.3 (tt), 82.9 (ss_hot), 48.4 (ss_cold) | yes |
+| Redundancy budget: drift, coarse offset, its common-mode shift and 15 mV (project goal) | 150 mV | 167.1 mV | no |
 | Model SNDR, model agreement, output logic | | not built yet | no |
 
-The 256-period SNDR at tt is 61.4 dB (a reported figure with only a few noise bins, not a
-row). At ss_hot and ss_cold it is 48.5 and 49.5 dB, because the SAR's third decision misses
-CLKD there, and at ff_cold 63.5 dB. Power is judged at tt alone, and the same run drew
-11.1 mW at ff_cold. Each modulator corner took about 50 minutes of CPU. Rows that are not met stand in
-`signoff/pending` with their reasons.
+The 256-period SNDR is 63.0 dB at tt, 55.3 dB at ss_hot, 58.0 dB at ss_cold and 74.0 dB at
+ff_cold. It is a reported figure with only a few noise bins, not a row, and at the slow corners
+it is low because the SAR's last decision misses CLKD. Power is judged at tt alone, and the same
+run drew 11.6 mW at ff_cold. Each modulator corner took 34 to 42 minutes on one core. Rows that
+are not met stand in `signoff/pending` with their reasons.
 
 ![Codes and spectrum at tt](doc/spectrum.png)
+
+The plot shows the tt modulator run of the same `make test` run, on the schematic, drawn by
+`scripts/plot_spectrum.py`.
 
 ## Quick start
 
@@ -72,7 +77,7 @@ Python environment in `.venv` first.
 | Command | What it does |
 |---|---|
 | `make modulator` | Runs the whole modulator on transistors at the typical corner (256 periods, -3 dBFS tone) and writes its code sequence and spectrum to `doc/spectrum.png` |
-| `make test` | Runs the unit tests of the measurement code, then `signoff run signoff/hemiq.toml` over every bench, corner and mismatch sample. This is what `.ci/run` runs. |
+| `make test` | Runs the unit tests of the measurement code, then `signoff run` on `signoff/hemiq.toml` and `signoff/quantizer.toml` side by side, over every bench, corner and mismatch sample. This is what `.ci/run` runs. |
 
 The last line of `signoff run` is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed is listed in `signoff/pending`, which CI prints. A row that is
@@ -80,7 +85,9 @@ not met yet, and every part of the specification that is not built yet, stands t
 reason.
 
 Other targets: `make tables` regenerates the gm/ID tables in `tables/` from the kit's models,
-`make loop` reprints the loop design, and `make unit` runs the unit tests alone.
+`make loop` reprints the loop design, `make unit` runs the unit tests alone, and
+`make crossings` runs each block's shortest bench at the crossings of the supply, temperature
+and process ranges (`crossings/crossings.toml`), outside CI.
 
 ## Operation
 
@@ -90,22 +97,25 @@ the first virtual ground, so the path from the DAC to y has a double integral, t
 integrals and, through Rz and Cff, a direct term. `scripts/loop_design.py` chooses the NTF,
 matches the three loop coefficients for the real loop delay and maps them onto the passives.
 
-The NTF is (1 - z^-1)^2 / (1 - 0.73 z^-1 + 0.31 z^-2), with an out-of-band gain of 2. The
-coefficients are matched for a loop delay of 0.66 T: half a period, the DAC's 0.4 ns from CLKD,
-and 0.6 ns for the integrators' settling.
+The NTF is (1 - z^-1)^2 / (1 - 0.40 z^-1 + 0.22 z^-2), with an out-of-band gain of 2.5. The
+coefficients are matched for a loop delay of 0.58 T: half a period from the fine sample to the
+DAC update, and 0.5 ns for the integrators' settling.
 
 | Quantity | Value |
 |---|---|
-| k2, k1, k0 (DAC to y, LSB per LSB) | 0.580, 1.363, 0.773 |
-| R1, Rz | 5 kOhm, 3 kOhm (rppd), Cz = 80 fF across Rz |
-| C1 | 1.995 pF (cap_cmim) |
-| R2, C2, Cff | 10 kOhm, 0.675 pF, 0.870 pF |
+| k2, k1, k0 (DAC to y, LSB per LSB) | 0.820, 1.666, 0.828 |
+| R1, Rz | 5 kOhm, 3 kOhm (rppd), Cz = 50 fF across Rz |
+| C1 | 1.810 pF (cap_cmim) |
+| R2, C2, Cff | 10 kOhm, 0.526 pF, 0.727 pF |
 | Iu | 7.5 uA (37.5 mV / R1), 19 units |
-| Behavioural SQNR at -3 dBFS, 4096 periods, RC x 0.81, 1, 1.21 | 68.0, 65.6, 60.6 dB |
+| Behavioural SQNR at -3 dBFS, 4096 periods, RC x 0.81, 1, 1.21 | 71.8, 66.5, 65.1 dB |
 
 The behavioural figures come from `make loop`, which models the integrators' settling as lags of
-0.5 ns on x1 and 1 ns on y and the DAC's 0.4 ns delay. Loops designed for an out-of-band gain of 3
-or 2.5 limit-cycled there at RC x 0.81.
+0.3 ns on x1 and 0.5 ns on y. With a full-scale tone at RC x 0.81 the longest end-code run is 2.
+The same loop with the lags that `loop_step` measures on the schematic (0.36 and 0.18 ns at
+ff_cold, 0.63 and 0.46 ns at ss_hot) stays stable and gives 64.7 dB or more at the slow corners,
+while lags of 0.5 and 1.0 ns make it limit-cycle at RC x 0.81. Both integrators have a reset
+input (RST) that shorts their capacitors, so a run starts from a defined state.
 
 The quantizer LSB is 75 mV differential. The coarse comparators have thresholds at -300, 0 and
 +300 mV, and C is the number that fired. The SAR converts the 8 LSB window from 4C to 4C + 8 LSB
@@ -124,10 +134,11 @@ All three clocks come from outside at 160 MHz (T = 6.25 ns).
 | 0 | CLKC rises. The coarse comparators decide and hold while CLKC is high. |
 | 1.5625 (t0) | CLKS falls and the sampling switches open. |
 | t0 + 0.2 | The coarse bits switch the coarse capacitors and the SAR starts. |
-| 4.6875 | CLKD rises. The segment registers take C and F, and the DAC switches. |
+| 4.5375 | CLKD rises, 0.15 ns ahead of t0 + T/2. The segment registers take C and F. |
+| 4.6875 (t0 + T/2) | The DAC current switches (0.146 ns after CLKD at tt). |
 | 5.0 | CLKS rises. The SAR resets and the array tracks y again. |
 | 5.6 | CLKC falls and the coarse comparators reset. |
-| 7.8125 | CLKD falls. Output logic reads the segment registers here. |
+| 7.6625 | CLKD falls. Output logic reads the segment registers here. |
 
 ### Ports
 
@@ -142,6 +153,7 @@ All three clocks come from outside at 160 MHz (T = 6.25 ns).
 | IBOTA1, IBOTA2 | input | 20 uA each, sourced into a diode-connected NMOS |
 | IBDAC | input | Iu = 7.5 uA, sourced into a diode-connected NMOS. It must be a fixed voltage over an rppd resistor, so that Iu R1 and the full scale hold over the resistor corners. |
 | CLKC, CLKS, CLKD | input | coarse strobe, sample and DAC clocks |
+| RST | input | integrator reset, active high: shorts C1 and C2 and pulls the first virtual grounds down |
 | C0, C1, C2 | output | coarse segment register states (thermometer) |
 | F2, F1, F0 | output | fine segment register states (binary, F2 the MSB) |
 
@@ -152,10 +164,11 @@ The coarse comparators are dynamic and need no bias, so the plan's IBCMP input i
 | Folder | Contents |
 |---|---|
 | `spice/` | One subcircuit a block, hand-written, with the reason for each size beside the device |
-| `benches/` | ngspice testbenches, the bench sources and the modulator's figure script |
+| `benches/` | ngspice testbenches, the bench sources, the modulator's figure script and the generator of the redundancy bench |
 | `hemiq/` | Measurement code: code merge, end-code runs, power, spectrum, SNDR and sinc2 decimation |
 | `scripts/` | gm/ID table generator, loop design and the spectrum plot |
 | `tables/` | Generated gm/ID tables (do not edit) |
-| `signoff/` | The sign-off configuration, the specification's locked limits and the pending list |
+| `signoff/` | The sign-off configurations (whole modulator, and the quantizer core alone), the specification's locked limits and the pending list |
+| `crossings/` | The configuration of the once-only run at the crossings of the ranges |
 | `tests/` | Unit tests of the measurement code |
 | `doc/` | Design review, failure log and plots |
