@@ -236,6 +236,12 @@ A reset across each C2 drove OTA2's common mode to the rail
    Each C2 holds the step from VCMI to VCMQ, so shorting it forced OTA2's pair to VCMQ. The
    reset now shorts yp to yn and sump to sumn.
 
+OTA1's common-mode margin is 44.3 degrees at one crossing (open)
+   In the crossings run (``doc/crossings.rst``) the common-mode loop of OTA1 has 44.3 degrees at
+   ss, 1.08 V and -40 C with the fast passives, against 45, while ss_cold with the slow passives
+   gives 54.2. The cause has not been traced yet, and the case stays in ``signoff/pending``
+   until the loop is mended.
+
 A reset across C1 leaves a second stable state (open)
    With C1 shorted, x1 reaches OTA1's pair through Rz, and a supply ramp with the reset closed
    ended with x1 at VDD and the pair cut off at every corner. A 2.5 kOhm pull-down on each
@@ -263,6 +269,13 @@ Fine steps read short before the array had settled
    The comparator restarted about two gates after a capture, while the f1 bottom plate was
    still moving, so the f1 step read about 13 % short and f2 about 2 % short. The fine drivers
    are 4 um a unit, and the step-1 capture stack 8 um.
+
+The redundancy bench's levels drifted once y came through the second integrator
+   Driven open loop through R2 and Cff, each level of y is the sum of every earlier x1 pulse, and
+   OTA2's 47.6 dB of DC gain makes the integrator leak, so the strobe levels missed their targets
+   by up to 20 mV and the drift ramps fell short by OTA2's lag. The bench now runs twice: the
+   first pass measures every strobe level and drift, and the second corrects each pulse, which
+   leaves 2 to 10 mV (``setup_error_mv``).
 
 The timing search lost thresholds away from 0 V
    ``vector(n)`` in ngspice holds 0 to n - 1 rather than zeros, and the search compared offsets
