@@ -72,11 +72,6 @@ xloadqf2 qf2 0 cparasitic c=10f
 xloadqf1 qf1 0 cparasitic c=10f
 xloadqf0 qf0 0 cparasitic c=10f
 
-* start x1 at its common mode
-* With rst high, x1 reaches the input pair through Rz, and at ss_cold the operating point can
-* still land on the second stable state with x1 at VDD, which a supply ramp does not reach.
-.ic v(x1p)=0.45 v(x1n)=0.45 v(xint1.zp)=0.45 v(xint1.zn)=0.45
-
 * load y with the quantizer
 * Its input takes 610 fF per side while the array tracks y, from the charge it draws for a
 * 100 mV step of y between the array's reconnection and the coarse strobe.

@@ -46,9 +46,11 @@ vmeas_ibota1 ibota1_b ibota1 0
 vmeas_ibota2 ibota2_b ibota2 0
 vmeas_ibdac ibdac_b ibdac 0
 
-* start OTA1's outputs at the common mode
-* The operating point with the reset closed can settle with x1 at VDD and OTA1's pair cut off.
+* start the loop filter at its common modes
+* The reset holds this state, but at ss_cold the whole modulator's operating point does not
+* converge from scratch (gmin and source stepping fail), so the state is given to it.
 .ic v(xdut.x1p)=0.45 v(xdut.x1n)=0.45 v(xdut.xint1.zp)=0.45 v(xdut.xint1.zn)=0.45
+.ic v(xdut.yp)={vdd / 2} v(xdut.yn)={vdd / 2}
 
 * integrator reset, released after the first period
 vrst rst_s 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)

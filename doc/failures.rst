@@ -242,12 +242,27 @@ OTA1's common-mode margin is 44.3 degrees at one crossing (open)
    gives 54.2. The cause has not been traced yet, and the case stays in ``signoff/pending``
    until the loop is mended.
 
-A reset across C1 leaves a second stable state (open)
+A reset across C1 left a second stable state
    With C1 shorted, x1 reaches OTA1's pair through Rz, and a supply ramp with the reset closed
    ended with x1 at VDD and the pair cut off at every corner. A 2.5 kOhm pull-down on each
-   virtual ground during reset mends the ramp. With the DAC attached at ss_cold the operating
-   point can still settle there, so the loop and modulator benches set x1 and the C1 nodes to
-   VCMI with ``.ic``. A reset that needs no initial condition is still to be found.
+   virtual ground mended the ramp, but at ss_cold the operating point of the loop with the DAC
+   attached still settled with x1 at 1.06 V and the virtual grounds at 0.56 V, where the pair
+   has no headroom. With 1 kOhm the virtual grounds stay below 0.3 V even with x1 at VDD, so
+   that state no longer exists, and the loop bench starts from its operating point at every
+   corner with no initial condition.
+
+The DAC bias could rest with no current
+   With x1 no longer forced, the ss_cold operating point of the loop bench came up with the DAC
+   switching no current at all. The cascode bias vbnc comes from a copy of the unit source, whose
+   gate vbp comes from a mirror cascoded by vbnc, so the loop also has a state with every device
+   off. A 0.15 um / 20 um PMOS from VDD now keeps about 0.2 uA in the vbnc diode, 3 % of its
+   current.
+
+The whole modulator's operating point does not converge at ss_cold
+   With both repairs above the operating point of the whole modulator at ss_cold failed in gmin
+   and source stepping, with or without rshunt and with a nodeset on x1. The modulator bench
+   therefore gives the loop filter its reset state (x1 at VCMI, y at VCMQ) as an initial
+   condition, as a convergence aid rather than to avoid a circuit state.
 
 Second cut: PSQ quantizer
 -------------------------

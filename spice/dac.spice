@@ -121,6 +121,11 @@ xpushn_source pushn vbp vdd vdd sg13_lv_pmos w=6u l=1u ad=2.04p as=2.04p pd=12.7
 xpushn_cascode vbnc vbc pushn vdd sg13_lv_pmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u  $ copy of the unit cascode
 xnbias_diode vbnc vbnc vss vss sg13_lv_nmos w=0.7u l=2u ad=0.238p as=0.238p pd=2.08u ps=2.08u  $ VGS 0.2 V above the cascode's, keeps the sink in saturation
 
+* start-up
+* The loop through vbp and vbnc also rests with no current at all, and the operating point at
+* ss_cold found that state. A weak device from VDD keeps vbnc off the ground.
+xstart vbnc vss vdd vdd sg13_lv_pmos w=0.15u l=20u ad=0.06p as=0.06p pd=1.1u ps=1.1u  $ 0.2 uA at ss_cold, 3 % of the diode's current
+
 * wire loads
 xwvbp vbp vdd cparasitic c=5f
 xwvbc vbc vdd cparasitic c=5f

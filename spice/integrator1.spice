@@ -27,7 +27,8 @@ xwx1n x1n vss cparasitic c=8f
 * Reset switches across C1, on while rst is high
 * Pull the virtual grounds down while C1 is shorted. Through Rz and the closed switch, x1 then
 * reaches the input pair, and without the pull a supply ramp with rst high ends in a second stable
-* state with x1 at VDD and the pair cut off, at every corner.
+* state with x1 at VDD and the pair cut off, at every corner. With 1 kOhm the virtual ground stays
+* below 0.3 V even with x1 at VDD, so the pair conducts and that state is gone at ss_cold too.
 .subckt integrator1_reset vgp vgn zp zn x1p x1n rst vdd vss
 xinvn rstb rst vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum inverter
 xinvp rstb rst vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum inverter
@@ -36,11 +37,11 @@ xswpp zp rstb x1p vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=10.76u
 xswnn zn rst x1n vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 4 fF off beside 1.81 pF, empties C1 in about 1 ns
 xswnp zn rstb x1n vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=10.76u ps=16.68u $ conducts where x1 sits high
 
-* virtual-ground pull-down, 2.5 kOhm to VSS
+* virtual-ground pull-down, 1 kOhm to VSS
 xpullp vgp rst pullp vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 3 fF on the virtual ground when off
 xpulln vgn rst pulln vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 3 fF on the virtual ground when off
-xrpullp pullp vss vss rppd w=1u l=9.62u b=0 $ 2.5 kOhm, holds vg near 0.25 V in reset
-xrpulln pulln vss vss rppd w=1u l=9.62u b=0 $ 2.5 kOhm
+xrpullp pullp vss vss rppd w=1u l=3.85u b=0 $ 1 kOhm, holds vg near 0.16 V in reset and under 0.3 V with x1 at VDD
+xrpulln pulln vss vss rppd w=1u l=3.85u b=0 $ 1 kOhm
 .ends integrator1_reset
 
 .subckt integrator1 vinp vinn vgp vgn x1p x1n vcmi ibias rst vdd vss
