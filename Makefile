@@ -8,7 +8,7 @@ RUNS := build/signoff/hemiq.sim.modulator/spec/modulator
 JOBS ?= $(shell nproc)
 HEMIQ_JOBS ?= $(shell echo $$(( $$(nproc) + 4 )))
 
-.PHONY: setup tables loop unit modulator crossings test signoff-hemiq signoff-quantizer clean
+.PHONY: setup tables loop unit layout layout-picture modulator crossings test signoff-hemiq signoff-quantizer clean
 
 setup: .venv/ready
 
@@ -25,6 +25,15 @@ loop: setup
 
 unit: setup
 	$(PYTHON) -m pytest -q tests
+
+# Draw the PSQ quantizer core into build/gds/quantizer.gds
+layout: setup
+	$(PYTHON) layout/quantizer.py
+
+# Render the committed picture of the core
+layout-picture: layout
+	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -rd gds=build/gds/quantizer.gds \
+		-rd png=doc/quantizer_layout.png -rd width=760 -rd height=1040 -r layout/snapshot.py
 
 modulator: setup
 	signoff sim $(CONFIG) modulator --corner tt

@@ -1,0 +1,653 @@
+# PSQ quantizer core layout
+
+import os
+import re
+import subprocess
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parents[1]
+OUT = ROOT / "build" / "gds"
+KLAYOUT_PATH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
+
+# layers, with TopMetal1 and TopVia1 as metal 6 and via 5
+ACTIV, GATPOLY, CONT, NWELL = (1, 0), (5, 0), (6, 0), (31, 0)
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
+PIN_TEXT = (50, 25)
+
+# rules in use
+CUT, CAP = 0.19, 0.05
+WIRE = 0.2
+# M2 to M4 need 0.144 um2 a shape, so short wires and via pads are drawn at least this long.
+MINIMUM_LENGTH = 0.5
+TRACK_PITCH = 0.42
+TRACK_GAP = 0.8
+# Matched nets take tracks two apart between empty ones, so that both see the same stubs and neighbours.
+PAIRS = {"topp": "topn", "fp": "fn", "xp": "xn", "op": "on", "il": "ir", "dl": "dr", "al": "ar"}
+PAIRED = set(PAIRS) | set(PAIRS.values())
+# Clocks and the SAR loop's long nets get empty neighbours too, against their coupling load.
+SPACED = {"clkcq", "clksq", "clksb", "cmpp", "cmpn", "run", "high1b", "low1b", "high2b", "low2b"}
+COLUMN_PITCH = 0.5
+SUPPLY_WIDTH = 0.8
+DEVICE_GAP = 1.0
+TAP_GAP = {"nmos": 0.6, "pmos": 0.9}
+UNIT = 2.5
+ARRAY_PITCH = (4.2, 4.0)
+# TopMetal1 needs 1.64 um between nets, so the dummy ring stands 4.2 um off the active rows.
+RING_PITCH = 4.2
+SUPPLIES = ("vss", "vdd")
+
+
+# netlist
+def read_subcircuits(names):
+    subcircuits = {}
+    for name in names:
+        text = (ROOT / "spice" / f"{name}.spice").read_text()
+        text = re.sub(r"\n\+", " ", text)
+        current = None
+        for line in text.splitlines():
+            words = line.split("$")[0].split()
+            if not words or words[0].startswith("*"):
+                continue
+            if words[0].lower() == ".subckt":
+                current = subcircuits[words[1]] = {"ports": words[2:], "instances": []}
+            elif words[0].lower() == ".ends":
+                current = None
+            elif current is not None and words[0].lower().startswith("x"):
+                nodes = [w for w in words[1:] if "=" not in w]
+                params = dict(w.split("=") for w in words[1:] if "=" in w)
+                current["instances"].append((words[0].lower(), nodes[:-1], nodes[-1], params))
+    return subcircuits
+
+
+def flatten(subcircuits, name, prefix="", nets=None):
+    nets = nets or {port: port for port in subcircuits[name]["ports"]}
+    devices = {}
+    for instance, nodes, model, params in subcircuits[name]["instances"]:
+        mapped = [nets.get(node, prefix + node) for node in nodes]
+        if model in subcircuits:
+            inner = dict(zip(subcircuits[model]["ports"], mapped))
+            devices.update(flatten(subcircuits, model, f"{prefix}{instance}.", inner))
+        elif model != "cparasitic":
+            devices[prefix + instance] = (model, mapped, params)
+    return devices
+
+
+def microns(value):
+    return float(value.rstrip("u"))
+
+
+# device variants
+@dataclass
+class Library:
+    variants: dict = field(default_factory=dict)
+    cells: dict = field(default_factory=dict)
+
+    def want(self, device, **params):
+        text = " ".join(f"{key}={value}" for key, value in params.items())
+        name = f"quantizer_{device}_" + "_".join(f"{value}" for value in params.values()).replace(".", "p")
+        self.variants[name] = f"{device} {text}"
+        return name
+
+    def build(self):
+        listing = OUT / "quantizer_devices.txt"
+        library = OUT / "quantizer_devices.gds"
+        listing.write_text("".join(f"{name} {spec}\n" for name, spec in self.variants.items()))
+        print(f"quantizer: {len(self.variants)} device variants from the kit's PCells", flush=True)
+        subprocess.run(["klayout", "-zz", "-rd", f"variants={listing}", "-rd", f"output={library}",
+                        "-r", str(ROOT / "layout" / "pcells.py")], check=True, stdout=subprocess.DEVNULL,
+                       env=dict(os.environ, KLAYOUT_PATH=str(KLAYOUT_PATH)))
+        self.cells = {cell.name: cell for cell in gdstk.read_gds(str(library)).cells}
+
+
+def finger_count(width, finger):
+    # Fingers stay on the 10 nm grid, because the PCells leave the contacts out of other widths.
+    nanometres = round(width * 1000)
+    count = max(1, -(-nanometres // round(finger * 1000)))
+    while nanometres % (count * 10):
+        count += 1
+    return count
+
+
+def boxes(cell, layer):
+    found = {tuple(map(tuple, polygon.bounding_box())) for polygon in cell.polygons
+             if (polygon.layer, polygon.datatype) == layer}
+    return sorted(found)
+
+
+# drawing primitives
+def rect(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
+                             layer=layer[0], datatype=layer[1]))
+
+
+def cut(cell, level, x, y, size=CUT):
+    rect(cell, VIA[level], x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def vertical(cell, level, x, y0, y1, width=WIRE):
+    low, high = min(y0, y1), max(y0, y1)
+    if high - low < MINIMUM_LENGTH:
+        low, high = (low + high - MINIMUM_LENGTH) / 2, (low + high + MINIMUM_LENGTH) / 2
+    rect(cell, METAL[level], x - width / 2, low - CUT / 2 - CAP, x + width / 2, high + CUT / 2 + CAP)
+
+
+def horizontal(cell, level, y, x0, x1, width=WIRE):
+    low, high = min(x0, x1), max(x0, x1)
+    if high - low < MINIMUM_LENGTH:
+        low, high = (low + high - MINIMUM_LENGTH) / 2, (low + high + MINIMUM_LENGTH) / 2
+    rect(cell, METAL[level], low - CUT / 2 - CAP, y - width / 2, high + CUT / 2 + CAP, y + width / 2)
+
+
+def via_stack(cell, bottom, top, x, y, pad=0.2):
+    for level in range(bottom, top):
+        cut(cell, level, x, y)
+    for level in range(bottom + 1, top):
+        rect(cell, METAL[level], x - pad, y - pad, x + pad, y + pad)
+
+
+# rows
+@dataclass
+class Row:
+    cell: gdstk.Cell
+    width: float = 0
+    height: float = 0
+    pins: list = field(default_factory=list)
+    taps: list = field(default_factory=list)
+    flipped: bool = False
+
+
+# ntap1 is drawn 1 um wide, since a narrower one fails NBL.a on its nBuLay. Its pieces stand 0.3 um apart
+# so that their nBuLay merges, and ptap1 pieces 0.5 um apart for pSD.b.
+TAPS = {"nmos": ("ptap1", "vss", 0.6, 0.5), "pmos": ("ntap1", "vdd", 1.0, 0.3)}
+TAP_LENGTH = 2.0
+
+
+def mos_entries(entries, devices, finger, library):
+    """Give the kind, variant and nets of every entry in a row table ('name', 'name/2', 'dummy name')."""
+    for entry in entries:
+        *dummy, path = entry.split()
+        name, _, parts = path.partition("/")
+        model, (drain, gate, source, _), params = devices[name]
+        kind = "pmos" if model.endswith("pmos") else "nmos"
+        if dummy:
+            drain = gate = source = TAPS[kind][1]
+        width = microns(params["w"]) / int(parts or 1)
+        count = finger_count(width, finger)
+        variant = library.want(kind, w=f"{width:g}u", l=f"{microns(params['l']):g}u", ng=str(count))
+        yield kind, variant, drain, gate, source
+
+
+def device_row(name, kind, finger, facing, entries, devices, library):
+    """Place devices left to right, every terminal on an M2 stub down to the row's lower edge.
+
+    A PMOS row may hold NMOS devices, which take their substrate ties from the NMOS row next to it.
+    """
+    row = Row(gdstk.Cell(name), flipped=facing == "up")
+    cell, base, x = row.cell, 0.6, DEVICE_GAP
+    runs = []
+    for device_kind, variant, drain, gate, source in mos_entries(entries, devices, finger, library):
+        if device_kind != kind and kind == "nmos":
+            raise SystemExit(f"quantizer: {name} is an NMOS row and cannot hold a PMOS device")
+        device = library.cells[variant]
+        cell.add(gdstk.Reference(device, (x, base)))
+
+        # The PCells draw bare gate fingers, so a poly bar joins them under the device and takes one
+        # contact at its left end.
+        last_gate = boxes(device, GATPOLY)[-1][1][0]
+        rect(cell, GATPOLY, x - 0.6, base - 0.46, x + last_gate, base - 0.12)
+        rect(cell, CONT, x - 0.43, base - 0.39, x - 0.27, base - 0.23)
+        rect(cell, METAL[1], x - 0.6, base - 0.44, x - 0.2, base - 0.18)
+        cut(cell, 1, x - 0.35, base - 0.31)
+        rect(cell, METAL[2], x - 0.45, 0, x - 0.25, base - 0.31 + CUT / 2 + CAP)
+        row.pins.append((x - 0.35, gate, 2, "bottom"))
+
+        # source and drain stubs, alternating along the fingers
+        for index, ((x0, _), (x1, _)) in enumerate(boxes(device, METAL[1])):
+            centre = x + (x0 + x1) / 2
+            rect(cell, METAL[1], centre - 0.105, base, centre + 0.105, base + 0.29)
+            cut(cell, 1, centre, base + 0.145)
+            rect(cell, METAL[2], centre - 0.1, 0, centre + 0.1, base + 0.29)
+            row.pins.append((centre, drain if index % 2 else source, 2, "bottom"))
+        right = x + max(box[1][0] for box in boxes(device, ACTIV))
+        if runs and runs[-1][0] == device_kind:
+            runs[-1][2] = right
+        else:
+            runs.append([device_kind, x, right])
+        x = right + DEVICE_GAP
+
+    # body ties in short pieces along the far side of each run of the row's kind
+    pcell, supply, tap_width, tap_gap = TAPS[kind]
+    tap = library.cells[library.want(pcell, w=f"{TAP_LENGTH:g}u", l=f"{tap_width:g}u")]
+    tap_y = base + finger + TAP_GAP[kind]
+    row.height = tap_y + tap_width + 0.5
+    for run_kind, start, end in runs:
+        if run_kind != kind:
+            continue
+        count = int((end - start + 0.6) // (TAP_LENGTH + tap_gap))
+        if count < 1:
+            raise SystemExit(f"quantizer: a run in {name} is too short for a tap")
+        for index in range(count):
+            cell.add(gdstk.Reference(tap, (start - 0.3 + index * (TAP_LENGTH + tap_gap), tap_y)))
+        if kind == "pmos":
+            rect(cell, NWELL, start - 0.65, 0, end + 0.35, row.height)
+    rail = tap_y + tap_width / 2
+    rect(cell, METAL[1], runs[0][1], rail - 0.13, x, rail + 0.13)
+    row.taps.append((rail, supply, runs[0][1]))
+    row.width = x
+    return row
+
+
+def beside(name, *rows):
+    """Put finished rows next to each other in one band."""
+    row = Row(gdstk.Cell(name))
+    for part in rows:
+        row.cell.add(gdstk.Reference(part.cell, (row.width, 0)))
+        row.pins += [(x + row.width, net, level, side) for x, net, level, side in part.pins]
+        row.taps += [(rail, net, start + row.width) for rail, net, start in part.taps]
+        row.width += part.width
+        row.height = max(row.height, part.height)
+    return row
+
+
+def cap_row(name, entries, devices, library):
+    """Place large MIM capacitors left to right, both plates on M4 stubs down."""
+    row = Row(gdstk.Cell(name))
+    cell, x, y = row.cell, 1.0, 2.3
+    for entry in entries:
+        _, (top, bottom), params = devices[entry]
+        width, length = microns(params["w"]), microns(params["l"])
+        cell.add(gdstk.Reference(library.cells[library.want("cmim", w=params["w"], l=params["l"])], (x, y)))
+
+        # top plate down through an M5 island under the lower edge
+        island = x + 1.15
+        rect(cell, METAL[6], island - 0.85, y - 1.84, island + 0.85, y + 0.5)
+        rect(cell, METAL[5], island - 0.31, y - 1.52, island + 0.31, y - 0.9)
+        cut(cell, 5, island, y - 1.21, 0.42)
+        cut(cell, 4, island, y - 1.21)
+        rect(cell, METAL[4], island - 0.1, 0, island + 0.1, y - 1.21 + CUT / 2 + CAP)
+        row.pins.append((island, top, 4, "bottom"))
+
+        # bottom plate from its margin outside the MIM
+        plate = x + width - 1.0
+        cut(cell, 4, plate, y - 0.355)
+        rect(cell, METAL[4], plate - 0.1, 0, plate + 0.1, y - 0.355 + CUT / 2 + CAP)
+        row.pins.append((plate, bottom, 4, "bottom"))
+        x += width + 2.2
+        row.height = max(row.height, y + length + 1.1)
+    row.width = x
+    return row
+
+
+def array_row(name, table, devices, library):
+    """Draw the unit array in two halves, topp's and topn's, inside a ring of vss dummies.
+
+    Each half's top plates merge into one TopMetal1 plate, and a dummy column between the halves keeps
+    the two plates from facing each other. A missing dummy under each half makes room for the island that
+    takes its top plate down to M4. Bottom plates leave upwards on M4 tracks under their columns.
+    """
+    row = Row(gdstk.Cell(name))
+    cell = row.cell
+    unit = library.cells[library.want("cmim", w=f"{UNIT:g}u", l=f"{UNIT:g}u")]
+    pitch_x, pitch_y = ARRAY_PITCH
+    half = len(table[0]) // 2
+    columns = 2 * half + 3
+    middle = half + 1
+    holes = (middle - half // 2, middle + half // 2)
+    xs = [1.0 + column * pitch_x for column in range(columns)]
+    ring_bottom = 0.8
+    ys = [ring_bottom + RING_PITCH + index * pitch_y for index in range(len(table))]
+    ring_top = ys[-1] + RING_PITCH
+    plates, units, placed = {}, {}, {}
+    for model, nets, params in devices.values():
+        if model == "cap_cmim" and microns(params["w"]) == UNIT:
+            local = nets[1].split(".")[-1]
+            units[local] = units.get(local, 0) + 1
+            plates[local] = (nets[1], nets[0])
+
+    # dummy ring and middle column on vss
+    ring = [(column, y) for column in (0, middle, columns - 1) for y in [ring_bottom] + ys]
+    ring += [(column, ring_top) for column in range(columns)]
+    ring += [(column, ring_bottom) for column in range(columns) if column not in holes + (0, middle, columns - 1)]
+    for column, y in ring:
+        cell.add(gdstk.Reference(unit, (xs[column], y)))
+    segments = [(0, holes[0] - 1, ring_bottom, ring_bottom), (holes[0] + 1, holes[1] - 1, ring_bottom, ring_bottom),
+                (holes[1] + 1, columns - 1, ring_bottom, ring_bottom), (0, columns - 1, ring_top, ring_top)]
+    segments += [(column, column, ring_bottom, ring_top) for column in (0, middle, columns - 1)]
+    for first, last, low, high in segments:
+        rect(cell, METAL[5], xs[first] - 0.6, low - 0.6, xs[last] + UNIT + 0.6, high + UNIT + 0.6)
+        rect(cell, METAL[6], xs[first] - 0.01, low - 0.01, xs[last] + UNIT + 0.01, high + UNIT + 0.01)
+    for column in (0, middle, columns - 1):
+        cut(cell, 5, xs[column] + UNIT / 2, ys[1] + UNIT + (pitch_y - UNIT) / 2, 0.42)
+    vss_x = xs[0] + UNIT / 2
+    cut(cell, 4, vss_x, ring_top + UNIT + 0.3)
+    rect(cell, METAL[4], vss_x - 0.1, ring_top + UNIT + 0.155, vss_x + 0.1, ring_top + UNIT + 1.1)
+    row.pins.append((vss_x, "vss", 4, "top"))
+
+    # two halves of active units, each under one top plate
+    for side, first, hole in ((0, 1, holes[0]), (1, middle + 1, holes[1])):
+        nets = [entry[side * half:(side + 1) * half] for entry in reversed(table)]
+        top = plates[nets[0][0]][1]
+        left, right = xs[first], xs[first + half - 1] + UNIT
+        rect(cell, METAL[6], left - 0.01, ys[0] - 0.01, right + 0.01, ys[-1] + UNIT + 0.01)
+        for offset in range(half):
+            x = xs[first + offset]
+            column = [entry[offset] for entry in nets]
+            for index, net in enumerate(column):
+                cell.add(gdstk.Reference(unit, (x, ys[index])))
+                placed[net] = placed.get(net, 0) + 1
+
+            # one M4 track a bottom-plate net, from its lowest unit up
+            distinct = list(dict.fromkeys(column))
+            for order, net in enumerate(distinct):
+                track = x + UNIT / 2 + (order - (len(distinct) - 1) / 2) * 0.5
+                indices = [index for index, other in enumerate(column) if other == net]
+                for index in indices:
+                    cut(cell, 4, track, ys[index] - 0.355)
+                rect(cell, METAL[4], track - 0.1, ys[indices[0]] - 0.5, track + 0.1, ring_top + UNIT + 1.1)
+                row.pins.append((track, plates[net][0], 4, "top"))
+
+        # top plate down through the missing dummy
+        centre, island = xs[hole] + UNIT / 2, ring_bottom + UNIT / 2
+        rect(cell, METAL[6], centre - 0.82, island - 0.63, centre + 0.82, ys[0] + 0.5)
+        rect(cell, METAL[5], centre - 0.31, island - 0.31, centre + 0.31, island + 0.31)
+        cut(cell, 5, centre, island, 0.42)
+        cut(cell, 4, centre, island)
+        rect(cell, METAL[4], centre - 0.1, 0, centre + 0.1, island + CUT / 2 + CAP)
+        row.pins.append((centre, top, 4, "bottom"))
+    if placed != units:
+        raise SystemExit(f"quantizer: array table {placed} does not match the netlist {units}")
+    row.width, row.height = xs[-1] + UNIT + 1.6, ring_top + UNIT + 1.1
+    return row
+
+
+# channels and columns
+def assemble(name, rows, ports):
+    """Stack the rows with a channel of M3 tracks between neighbours, and join channels on M4 columns at the sides."""
+    top = gdstk.Cell(name)
+
+    # sort the pins into the channel under each row and the one above the last
+    channels = [[] for _ in range(len(rows) + 1)]
+    for index, row in enumerate(rows):
+        for x, net, level, facing in row.pins:
+            if (facing == "bottom") != row.flipped:
+                channels[index].append((x, net, level, "above"))
+            else:
+                channels[index + 1].append((x, net, level, "below"))
+    spans, places = {}, {}
+    for index, pins in enumerate(channels):
+        for x, net, _, _ in pins:
+            spans.setdefault(net, set()).add(index)
+            places.setdefault(net, []).append(x)
+    for index, row in enumerate(rows):
+        for _, net, _ in row.taps:
+            spans.setdefault(net, set()).update((index, index + 1))
+
+    # columns on the side nearer each net's pins, supplies outermost on the left
+    width = max(row.width for row in rows)
+    shared = [net for net in spans if len(spans[net]) > 1 or net in ports or net in SUPPLIES]
+    shared += [net for net in ports if net not in shared]
+    shared.sort(key=lambda net: (net in SUPPLIES, max(spans.get(net, {0})) - min(spans.get(net, {0})), net))
+    columns, edges = {}, {"left": -1.0, "right": width + 1.0}
+    for net in shared:
+        xs = places.get(net, [0.0])
+        side = "right" if net not in SUPPLIES and sum(xs) / len(xs) > width / 2 else "left"
+        column_width = SUPPLY_WIDTH if net in SUPPLIES else WIRE
+        step = column_width + (0.4 if net in SUPPLIES else COLUMN_PITCH - WIRE)
+        sign = -1 if side == "left" else 1
+        if net.rpartition(".")[2] in SPACED:
+            edges[side] += sign * COLUMN_PITCH
+            step += COLUMN_PITCH
+        columns[net] = (edges[side] + sign * column_width / 2, column_width)
+        edges[side] += sign * step
+    print(f"quantizer: {len(columns)} columns", flush=True)
+
+    # stack rows and channels from the bottom up
+    reach = {net: [] for net in columns}
+    y = 0.0
+    for index, row in enumerate(rows):
+        y = draw_channel(top, channels[index], y, columns, reach, 1.6 if index else 0.0)
+        origin = (0, y + row.height) if row.flipped else (0, y)
+        top.add(gdstk.Reference(row.cell, origin, x_reflection=row.flipped))
+        for rail, net, start in row.taps:
+            rail = y + row.height - rail if row.flipped else y + rail
+            column = columns[net][0]
+            rect(top, METAL[1], column - CUT / 2 - CAP, rail - 0.13, start + 0.2, rail + 0.13)
+            via_stack(top, 1, 4, column, rail)
+            reach[net].append(rail)
+        y += row.height
+    y = draw_channel(top, channels[-1], y, columns, reach)
+
+    # columns and port labels
+    for net, (x, column_width) in columns.items():
+        if not reach[net]:
+            print(f"quantizer: port {net} connects to no device and gets a bare pin", flush=True)
+            reach[net] = [0.0]
+        vertical(top, 4, x, min(reach[net]), max(reach[net]), column_width)
+        if net in ports:
+            top.add(gdstk.Label(net, (x, max(reach[net])), layer=PIN_TEXT[0], texttype=PIN_TEXT[1]))
+    return top, edges["right"] - edges["left"], y
+
+
+def draw_channel(top, pins, y, columns, reach, minimum=0.0):
+    """Pack the channel's nets onto M3 tracks, left edge first, and draw the stubs and vias.
+
+    Where M2 stubs come from both sides, the ones from below change to M4 at the lower edge, so that
+    stubs of different nets never meet whatever the order of their tracks.
+    """
+    spans = {}
+    for x, net, _, _ in pins:
+        low, high = spans.get(net, (x, x))
+        if net in columns:
+            low, high = min(low, columns[net][0]), max(high, columns[net][0])
+        spans[net] = (min(low, x), max(high, x))
+    tracks, assigned = [], {}
+    for net in sorted(spans, key=lambda net: (spans[net][0], net)):
+        if net in assigned:
+            continue
+        prefix, _, local = net.rpartition(".")
+        partner = f"{prefix}.{PAIRS[local]}".lstrip(".") if local in PAIRS else None
+        if partner in spans:
+            tracks += [None, net, None, partner, None]
+            assigned[net], assigned[partner] = len(tracks) - 4, len(tracks) - 2
+            continue
+        if local in SPACED:
+            tracks += [None, net, None]
+            assigned[net] = len(tracks) - 2
+            continue
+        for index, last in enumerate(tracks):
+            if last is not None and last.rpartition('.')[2] not in PAIRED | SPACED and spans[last][1] + TRACK_GAP < spans[net][0]:
+                tracks[index] = net
+                assigned[net] = index
+                break
+        else:
+            tracks.append(net)
+            assigned[net] = len(tracks) - 1
+    crossing = {side for _, _, level, side in pins if level == 2} == {"above", "below"}
+    margin = 0.9 if crossing else 0.3
+    height = max(minimum, len(tracks) * TRACK_PITCH + margin + 0.3 if tracks else 0.0)
+    for net, index in assigned.items():
+        track = y + margin + TRACK_PITCH / 2 + index * TRACK_PITCH
+        xs = [x for x, other, _, _ in pins if other == net]
+        if net in columns:
+            xs.append(columns[net][0])
+            cut(top, 3, columns[net][0], track)
+            reach[net].append(track)
+        horizontal(top, 3, track, min(xs), max(xs))
+        for x, other, level, side in pins:
+            if other != net:
+                continue
+            edge = y + height if side == "above" else y
+            if crossing and side == "below" and level == 2:
+                vertical(top, 2, x, y, y + 0.4)
+                rect(top, METAL[3], x - 0.1, y + 0.04, x + 0.1, y + 0.76)
+                cut(top, 2, x, y + 0.4)
+                cut(top, 3, x, y + 0.4)
+                edge, level = y + 0.4, 4
+            vertical(top, level, x, edge, track)
+            cut(top, level if level == 2 else 3, x, track)
+    return y + height
+
+
+# instance names
+def within(prefix, entries):
+    """Name a block's devices from the level above."""
+    return [re.sub(r"(\S+)$", rf"{prefix}.\1", entry) for entry in entries]
+
+
+def side_by_side(prefixes, entries):
+    return [entry for prefix in prefixes for entry in within(prefix, entries)]
+
+
+# row tables
+BLOCKS = ["quantizer", "coarse_comparator", "sar_dac", "sar_comparator", "sar_logic"]
+
+# A row is its kind, the largest finger width in um, the side its pins face and its devices from left to
+# right. An entry "name/2" draws half of a device, and "dummy name" a copy with every terminal on the supply.
+# The coarse input pairs and reference pairs sit in one common-centroid line between dummies.
+COARSE = [
+    ("nmos", 2.0, "down", ["dummy xinp/2", "xinp/2", "xinn/2", "xrefn/2", "xrefp/2",
+                           "xrefp/2", "xrefn/2", "xinn/2", "xinp/2", "dummy xinp/2"]),
+    ("nmos", 2.0, "up", ["xoutpn", "xswitchl", "xlatnl", "xlatnr", "xswitchr", "xoutnn"]),
+    ("pmos", 2.0, "down", ["xoutpp", "xresdl", "xresal", "xlatpl", "xequal", "xlatpr", "xresar", "xresdr", "xoutnp"]),
+    ("caps", ["xdecp", "xdecn"]),
+]
+
+COARSE_BLOCKS = ["xcoarse1", "xcoarse2", "xcoarse3"]
+BOTTOM_PLATES = ["c1p", "c1n", "c2p", "c2n", "c3p", "c3n"]
+
+# Bottom plates of the unit array, top row first, topp's half and then topn's. Every group is
+# point-symmetric about the centre of its half, and topn's half mirrors topp's.
+ARRAY = [
+    ["bc3p", "bc1p", "bc2p", "bc1p", "bc1n", "bc2n", "bc1n", "bc3n"],
+    ["bc3p", "bf4p", "bf4p", "bc2p", "bc2n", "bf4n", "bf4n", "bc3n"],
+    ["bsp", "bf2p", "bf2p", "bsp", "bsn", "bf2n", "bf2n", "bsn"],
+    ["bc2p", "bf4p", "bf4p", "bc3p", "bc3n", "bf4n", "bf4n", "bc2n"],
+    ["bc1p", "bc2p", "bc1p", "bc3p", "bc3n", "bc1n", "bc2n", "bc1n"],
+]
+
+# The SAR comparator's input fingers alternate in pairs between dummies. Its NMOS devices come first in the
+# row, over the substrate ties of the NMOS row below.
+COMPARATOR_INPUT = [
+    "xrfp", "xrfe", "xrfn", "xmp", "xmn", "xtail",
+    "dummy xinp1", "xinp1", "xinn1", "xinn2", "xinp2", "xinp3", "xinn3", "xinn4", "xinp4", "dummy xinp1",
+]
+COMPARATOR_P = ["xevp1", "xevp2", "xrsp1", "xrsp2", "xpxp", "xpcp", "xlpp", "xeqo", "xeqx", "xlpn", "xpcn", "xpxn",
+                "xiopp", "xionp"]
+COMPARATOR_N = ["xevn1", "xevn2", "xrsn1", "xrsn2", "xlnp", "xlnn", "xiopn", "xionn"]
+
+LOGIC_P = ["xcvp1", "xcvp2", "xcvp3", "xcvp4", "xcvp5", "xcvp6", "xcvip", "xstopp1", "xstopp2", "xstopp3",
+           "xrunp1", "xrunp2", "xprehigh1b", "xprelow1b", "xsarm2a", "xsarm2b", "xsarm2c", "xsarm2d",
+           "xprehigh2b", "xprelow2b", "xsarm3a", "xsarm3b", "xsarm3c", "xsarm3d", "xprehigh3b", "xprelow3b",
+           "xoc1p", "xoc2p", "xoc3p", "xof2p", "xof1p1", "xof1p2", "xof0p1", "xof0p2"]
+LOGIC_N = ["xcvn1", "xcvn2", "xcvn3", "xcvn4", "xcvn5", "xcvn6", "xcvin", "xstopn1", "xstopn2", "xstopn3",
+           "xrunn1", "xrunn2", "xcaphigh1ba", "xcaphigh1bb", "xcaplow1ba", "xcaplow1bb", "xrarm2",
+           "xcaphigh2ba", "xcaphigh2bb", "xcaphigh2bc", "xcaplow2ba", "xcaplow2bb", "xcaplow2bc", "xrarm3",
+           "xcaphigh3ba", "xcaphigh3bb", "xcaphigh3bc", "xcaplow3ba", "xcaplow3bb", "xcaplow3bc",
+           "xoc1n", "xoc2n", "xoc3n", "xof2n", "xof1n1", "xof1n2", "xof0n1", "xof0n2"]
+
+DRIVERS_N = [name for plate in BOTTOM_PLATES for name in (f"xd{plate}nb", f"xd{plate}na", f"xsw{plate}n")] + [
+    "xdf4pna", "xdf4pnb", "xswf4pn", "xdf4nna", "xdf4nnb", "xswf4nn",
+    "xdf2pna", "xdf2pnb", "xswf2pn", "xdf2nna", "xdf2nnb", "xswf2nn", "xswspn", "xswsnn"]
+DRIVERS_P = [name for plate in BOTTOM_PLATES for name in (f"xd{plate}pa", f"xd{plate}pb", f"xsw{plate}p")] + [
+    "xdf4pp", "xswf4pp", "xdf4np", "xswf4np", "xdf2pp", "xswf2pp", "xdf2np", "xswf2np",
+    "xdsp", "xswspp", "xdsn", "xswsnp"]
+
+QUANTIZER = [
+    # coarse comparators and clock buffers
+    ("nmos", 2.0, "down", side_by_side(COARSE_BLOCKS, COARSE[0][3])),
+    ("nmos", 2.0, "up", side_by_side(COARSE_BLOCKS, COARSE[1][3]) + ["xcb1n", "xcb2n", "xsb1n", "xsb2n"]),
+    ("pmos", 2.0, "down", side_by_side(COARSE_BLOCKS, COARSE[2][3]) + ["xcb1p", "xcb2p", "xsb1p", "xsb2p"]),
+    ("caps", side_by_side(COARSE_BLOCKS, COARSE[3][1])),
+
+    # SAR comparator and logic
+    ("pmos", 2.0, "up", within("xcomp", COMPARATOR_P) + within("xlogic", LOGIC_P)),
+    ("nmos", 2.0, "down", within("xcomp", COMPARATOR_N) + within("xlogic", LOGIC_N)),
+    ("pmos", 2.5, "up", within("xarray", ["xrstp", "xequal", "xrstn"]) + within("xcomp", COMPARATOR_INPUT)),
+
+    # capacitor array, reference decoupling, switches and drivers
+    ("array", ARRAY, within("xarray", ["xdecp", "xdecn"])),
+    ("nmos", 3.0, "down", within("xarray", DRIVERS_N)),
+    ("pmos", 3.0, "down", within("xarray", DRIVERS_P)),
+]
+
+
+def tables(top):
+    plans = {"coarse_comparator": COARSE, "quantizer": QUANTIZER}
+    if top not in plans:
+        raise SystemExit(f"quantizer: no row tables for {top}")
+    return plans[top]
+
+
+def build_rows(plan, devices, library):
+    rows = []
+
+    for number, (kind, *settings) in enumerate(plan):
+        name = f"quantizer_row{number}_{kind}"
+        if kind in ("nmos", "pmos"):
+            rows.append(device_row(name, kind, *settings, devices, library))
+        elif kind == "caps":
+            rows.append(cap_row(name, *settings, devices, library))
+        else:
+            table, caps = settings
+            rows.append(beside(name, array_row(f"{name}_units", table, devices, library),
+                               cap_row(f"{name}_caps", caps, devices, library)))
+        mirrored = ", mirrored" if rows[-1].flipped else ""
+        print(f"quantizer: {name} {rows[-1].width:.1f} x {rows[-1].height:.1f} um{mirrored}", flush=True)
+    print(f"quantizer: {len(rows)} rows placed", flush=True)
+    return rows
+
+
+def register(plan, devices, library):
+    """Name every device variant that the rows will use, so that KLayout makes them all in one run."""
+    placed = set()
+    for kind, *settings in plan:
+        if kind in ("nmos", "pmos"):
+            finger, _, entries = settings
+            list(mos_entries(entries, devices, finger, library))
+            pcell, _, width, _ = TAPS[kind]
+            library.want(pcell, w=f"{TAP_LENGTH:g}u", l=f"{width:g}u")
+            placed.update(entry.split()[-1].partition("/")[0] for entry in entries if not entry.startswith("dummy"))
+            continue
+        if kind == "array":
+            library.want("cmim", w=f"{UNIT:g}u", l=f"{UNIT:g}u")
+            placed.update(name for name, (model, _, params) in devices.items()
+                          if model == "cap_cmim" and microns(params["w"]) == UNIT)
+        for entry in settings[-1]:
+            library.want("cmim", w=devices[entry][2]["w"], l=devices[entry][2]["l"])
+            placed.add(entry)
+    missing = sorted(set(devices) - placed)
+    unknown = sorted(placed - set(devices))
+    if missing or unknown:
+        raise SystemExit(f"quantizer: row tables miss {missing} and name unknown {unknown}")
+
+
+def main():
+    top = sys.argv[1] if len(sys.argv) > 1 else "quantizer"
+    started = time.time()
+    OUT.mkdir(parents=True, exist_ok=True)
+    subcircuits = read_subcircuits(BLOCKS)
+    devices = flatten(subcircuits, top)
+    print(f"quantizer: {top} has {len(devices)} devices", flush=True)
+
+    plan = tables(top)
+    library = Library()
+    register(plan, devices, library)
+    library.build()
+    rows = build_rows(plan, devices, library)
+    cell, width, height = assemble(top, rows, subcircuits[top]["ports"])
+
+    output = gdstk.Library(unit=1e-6, precision=1e-9)
+    output.add(cell, *cell.dependencies(True))
+    output.write_gds(str(OUT / f"{top}.gds"))
+    print(f"quantizer: wrote {OUT / f'{top}.gds'}, {width:.1f} x {height:.1f} um, "
+          f"{time.time() - started:.1f} s", flush=True)
+
+
+if __name__ == "__main__":
+    main()

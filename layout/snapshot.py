@@ -1,0 +1,13 @@
+# Layout snapshot
+
+import pya
+
+view = pya.LayoutView()
+view.load_layout(gds, True)
+view.max_hier()
+view.set_config("text-visible", "false")
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.zoom_fit()
+view.save_image(png, int(width), int(height))
+print(f"snapshot: {png}", flush=True)
