@@ -43,21 +43,21 @@ Results
      - Worst (corner)
      - Range over the eight
      - Met
-   * - ``ota1_loop.ugbw_mhz``
+   * - ``ota1_loop.ugbw_mhz`` (second run)
      - 320 MHz
-     - 897 (ff_low_hot)
-     - 897 to 2436
+     - 877 (ff_low_hot)
+     - 877 to 2198
      - yes
-   * - ``ota1_loop.pm_deg``
+   * - ``ota1_loop.pm_deg`` (second run)
      - 55 deg
-     - 57.0 (ss_high_hot)
-     - 57.0 to 62.6
+     - 55.9 (ss_high_hot)
+     - 55.9 to 61.4
      - yes
-   * - ``ota1_cmfb.pm_deg``
+   * - ``ota1_cmfb.pm_deg`` (second run)
      - 45 deg
-     - 44.3 (ss_low_cold)
-     - 44.3 to 75.3
-     - no
+     - 47.9 (ss_low_cold)
+     - 47.9 to 76.4
+     - yes
    * - ``ota2_loop.pm_deg``
      - 55 deg
      - 57.6 (ss_high_cold)
@@ -102,7 +102,12 @@ ss_cold and ss_hot.
 Misses
 ------
 
-OTA1's common-mode loop has 44.3 degrees of margin at ss_low_cold against the 45 degree row
-(54.2 degrees at ss_cold). It stands in ``signoff/pending`` as ``crossing_ota1_cmfb`` until the
-loop is mended. The SAR's miss at low supply is the open ``quantizer_ready`` row. The run has to
-be made again once the SAR meets its rows.
+In the first run OTA1's common-mode loop had 44.3 degrees of margin at ss_low_cold against the
+45 degree row (54.2 degrees at ss_cold). At 1.08 V and -40 C the tail transistor has about 60 mV
+across it and acts as a resistor, so the amplifier's own common mode works against the loop, and
+the fast passives add 22 % of bias current and less capacitance. The common-mode sense
+capacitors went from 100 to 200 fF, and ``ota1_cmfb`` and ``ota1_loop`` were run again at the
+eight crossings with ``signoff sim crossings/crossings.toml ota1_cmfb ota1_loop --corner ...``,
+which gave the three OTA1 rows above. The margin of 47.9 degrees is close to its edge, and more
+headroom for the tail at low supply is the lasting fix. The SAR's miss at low supply is the open
+``quantizer_ready`` row, and the whole run has to be made again once the SAR meets its rows.

@@ -236,11 +236,15 @@ A reset across each C2 drove OTA2's common mode to the rail
    Each C2 holds the step from VCMI to VCMQ, so shorting it forced OTA2's pair to VCMQ. The
    reset now shorts yp to yn and sump to sumn.
 
-OTA1's common-mode margin is 44.3 degrees at one crossing (open)
-   In the crossings run (``doc/crossings.rst``) the common-mode loop of OTA1 has 44.3 degrees at
-   ss, 1.08 V and -40 C with the fast passives, against 45, while ss_cold with the slow passives
-   gives 54.2. The cause has not been traced yet, and the case stays in ``signoff/pending``
-   until the loop is mended.
+OTA1's common-mode margin was 44.3 degrees at one crossing
+   In the crossings run (``doc/crossings.rst``) the common-mode loop of OTA1 had 44.3 degrees at
+   ss, 1.08 V and -40 C with the fast passives, against 45. There the tail transistor has about
+   60 mV across it and acts as a resistor, and through it and C1 the amplifier's own common mode
+   pushes against the loop. The fast resistors add 22 % of bias current and the fast capacitors
+   take phase. Sense capacitors of 200 fF in place of 100 fF give 47.9 degrees there and cost
+   about 1 degree of differential margin (``ota1_loop`` at the four corners and the eight
+   crossings). 150 fF gave only 46.8 degrees, and 400 fF left 55.0 degrees of differential
+   margin at ff_cold.
 
 A reset across C1 left a second stable state
    With C1 shorted, x1 reaches OTA1's pair through Rz, and a supply ramp with the reset closed

@@ -38,8 +38,8 @@ xrcn millern stage1n vss rppd w=2u l=2.04u b=0 $ 300 Ohm
 * output CM sense
 xrsp outp vsense vss rppd w=0.5u l=58u b=0 $ 30 kOhm, light load beside 4.4 kOhm of network
 xrsn outn vsense vss rppd w=0.5u l=58u b=0 $ 30 kOhm, light load beside 4.4 kOhm of network
-xcsp outp vsense cap_cmim w=8.1u l=8.1u $ 100 fF, keeps the sense flat past the gate pole
-xcsn outn vsense cap_cmim w=8.1u l=8.1u $ 100 fF, keeps the sense flat past the gate pole
+xcsp outp vsense cap_cmim w=11.45u l=11.45u $ 200 fF, keeps the sense flat past the gate pole for the CM margin at ss, 1.08 V, -40 C, fast passives
+xcsn outn vsense cap_cmim w=11.45u l=11.45u $ 200 fF, matched to xcsp
 .ends ota1_amplifier
 
 * CMFB error amplifier, drives cmc and cmdump
