@@ -141,82 +141,101 @@ xload6 f0 0 cparasitic c=5f
 * operating point undefined, and the 1 pA this costs is far below anything the benches resolve.
 .option rshunt=1e12
 
-* use KLU at the default tolerance for this run alone
-* The search simulates over a hundred periods, and at reltol 1e-4 one period cost 13 s of CPU.
-.options klu reltol=1e-3
+* use KLU at reltol 3e-4 with trapezoidal integration for this run alone
+* At reltol 1e-3 a period 77 mV below the one before took codes one and two LSB off at tt, and
+* thresholds moved by 0.2 to 2.5 mV between passes. At 3e-4 and at 1e-4 the same periods gave
+* the same codes every time, and trapezoidal integration at 3e-4 gave them too for 3.6 s of CPU
+* a period at tt, against 5.7 s with Gear and 3.5 s at 1e-3.
+.options klu reltol=3e-4 method=trap
 
-* Near a threshold x the finishing time follows t = a - tau ln|y - x|. The first pass puts y
-* 12 mV on either side of every ideal threshold, and 3 mV on either side of the three coarse
-* ones as well, whose two points on each side give tau. Every threshold then keeps the nearest
-* period on each side, places x between them from their two times, and tries a pair 0.1 mV on
-* either side of x. A pair that straddles the code change gives the figure, and one that does
-* not narrows the bracket for the next pass. Near a coarse threshold the code can change more
-* than once, because the coarse decision picks which fine threshold applies, so a pair whose
-* codes differ in either order is a threshold that the quantizer really has.
+* Every threshold is searched alone, and only thresholds still open are simulated again. Each
+* of the 19 code changes is a decision of the fine SAR, because the coarse decision only picks
+* which fine threshold applies, so the SAR comparator's offset, charge injection and the LSB
+* scale place it, a few mV from ideal, while a coarse comparator's offset of tens of mV does not
+* move it. The first period sits on the ideal threshold, and the next ones step away by 3, 12
+* and 36 mV towards the side that the code points to, until the code changes. Nothing is
+* searched beyond 36 mV, because the next ideal threshold is 75 mV away. Bisection then halves
+* the bracket each pass down to 0.4 mV, and pairs of periods 0.1 mV on either side of its centre
+* follow. A pair that lands on one side moves the bracket and the next pair, up to four pairs,
+* because the periods before a pair differ from those before the bisection periods. Near a coarse
+* threshold the code can change more than once, so a pair whose codes differ in either order is
+* a threshold that the quantizer really has.
+*
+* A search period that is not done by the SAR reset may lie closer to the threshold than the
+* comparator resolves in time, so a pair is placed around it at once, and the search steps away
+* again from a pair that lands on one side. A pair period that is not done leaves its threshold
+* without a time, and so does a threshold never straddled. The search stops at 155 periods,
+* about 9.5 minutes of CPU, and thresholds still open then leave no figure.
 .control
 let slots = 44
 let thresholds = 19
-let outer = 12m
-let inner = 3m
 let near = 0.1m
-let passes = 3
+let resolution = 0.4m
+let farthest = 36m
+let pairlimit = 4
+let budget = 155
+let passes = 20
 set store = $curplot
 let slotthreshold = vector(slots) * 0
 let slotlevel = vector(slots) * 0
-let fourpoint = vector(thresholds) * 0
-let fourpoint[5] = 1
-let fourpoint[9] = 1
-let fourpoint[13] = 1
-let low = vector(thresholds) * 0 - outer - 1e-6
-let high = vector(thresholds) * 0 + outer + 1e-6
-let lowtime = vector(thresholds) * 0
-let hightime = vector(thresholds) * 0
-let lowseen = vector(thresholds) * 0
-let highseen = vector(thresholds) * 0
-let guess = vector(thresholds) * 0
+let slotkind = vector(slots) * 0
+let lower = vector(thresholds) * 0
+let upper = vector(thresholds) * 0
+let lowerside = vector(thresholds) * 0
+let verified = vector(thresholds) * 0
+let probe = vector(thresholds) * 0
+let anchor = vector(thresholds) * 0
+let step = vector(thresholds) * 0
+let lastside = vector(thresholds) * 0
+let direction = vector(thresholds) * 0
+let stage = vector(thresholds) * 0
+let pairs = vector(thresholds) * 0
 let ready = vector(thresholds) * 0
 let pending = vector(thresholds) * 0 + 1
-let tau = 0
 let failed = 0
+let spent = 0
+let passcount = 0
 save v(vdd) v(c1) v(c2) v(c3) v(f2) v(f1) v(f0) v(xquantizer.xlogic.stop)
 
+* Stages: 0 the period on the ideal threshold, 1 stepping away, 2 bisection, 3 pairs.
+* Slot kinds: 0 a search period, 1 and 2 the low and high periods of a pair.
 let pass = 0
 while pass < passes
 
-  * lay out the periods of this pass, offsets from the ideal thresholds
-  let fourflag = {$store}.fourpoint
+  * lay out the periods of this pass
   let pend = {$store}.pending
-  let guesses = {$store}.guess
+  let stages = {$store}.stage
+  let probes = {$store}.probe
   let used = 0
   let j = 0
   while j < thresholds
     let ideal = (j - 9) * 0.075
-    if pass eq 0
-      let {$store}.slotthreshold[used] = j
-      let {$store}.slotlevel[used] = ideal - outer
-      let {$store}.slotthreshold[used + 1] = j
-      let {$store}.slotlevel[used + 1] = ideal + outer
-      let used = used + 2
-      if fourflag[j] eq 1
+    if pend[j] eq 1
+      if stages[j] < 2.5
         let {$store}.slotthreshold[used] = j
-        let {$store}.slotlevel[used] = ideal - inner
+        let {$store}.slotlevel[used] = ideal + probes[j]
+        let {$store}.slotkind[used] = 0
+        let used = used + 1
+      else
+        let {$store}.slotthreshold[used] = j
+        let {$store}.slotlevel[used] = ideal + probes[j] - near
+        let {$store}.slotkind[used] = 1
         let {$store}.slotthreshold[used + 1] = j
-        let {$store}.slotlevel[used + 1] = ideal + inner
+        let {$store}.slotlevel[used + 1] = ideal + probes[j] + near
+        let {$store}.slotkind[used + 1] = 2
         let used = used + 2
       end
-    end
-    if (pass > 0) * (pend[j] eq 1)
-      let {$store}.slotthreshold[used] = j
-      let {$store}.slotlevel[used] = ideal + guesses[j] - near
-      let {$store}.slotthreshold[used + 1] = j
-      let {$store}.slotlevel[used + 1] = ideal + guesses[j] + near
-      let used = used + 2
     end
     let j = j + 1
   end
   if used eq 0
     break
   end
+  if spent + used > budget
+    echo "search stopped at $&spent periods, $&used more would pass the budget of $&budget"
+    break
+  end
+  let spent = spent + used
   let levels = {$store}.slotlevel
   let k = 0
   while k < slots
@@ -228,9 +247,10 @@ while pass < passes
     let k = k + 1
   end
   reset
-  let stop = used * 6.25e-9
+  let finish = used * 6.25e-9
   echo "pass $&pass: $&used periods"
-  tran 50p $&stop
+  tran 50p $&finish
+  let passcount = pass + 1
 
   * read each period's finishing time and code up to the SAR reset at 5.0 ns
   let supply = v(vdd)[0]
@@ -238,14 +258,16 @@ while pass < passes
   let idx = vector(length(time))
   let threshold = {$store}.slotthreshold
   let levels = {$store}.slotlevel
+  let kinds = {$store}.slotkind
   let times = vector(used) * 0
   let sides = vector(used) * 0
+  let dones = vector(used) * 0
   let k = 0
   while k < used
-    let start = k * 6.25e-9 + 0.5e-9
-    let tend = start + 4.98e-9
+    let begin = k * 6.25e-9 + 0.5e-9
+    let tend = begin + 4.98e-9
     let jend = vecmax(idx * (time le tend))
-    let window = (time gt (start + 0.1e-9)) * (time lt tend)
+    let window = (time gt (begin + 0.1e-9)) * (time lt tend)
     let settled = 0
     foreach node c1 c2 c3 f2 f1 f0 xquantizer.xlogic.stop
       let wave = v($node)
@@ -253,7 +275,7 @@ while pass < passes
       let i = vecmax(idx * window * wrongside)
       if i > 0
         let crossing = time[i] + (half - wave[i]) / (wave[i + 1] - wave[i]) * (time[i + 1] - time[i])
-        let settled = max(settled, crossing - start)
+        let settled = max(settled, crossing - begin)
       end
     end
     let code = 4 * ((v(c1)[jend] gt half) + (v(c2)[jend] gt half) + (v(c3)[jend] gt half))
@@ -266,96 +288,153 @@ while pass < passes
     echo "pass $&pass period $&k: y $&ymv mV, code $&code, settled $&sns ns"
     if done < 0.5
       echo "period $&k: not done by the SAR reset"
-      let failed = failed + 1
-    end
-    if abs(code - boundary + 0.5) > 1
-      echo "period $&k: code $&code is not next to threshold $&boundary"
-      let failed = failed + 1
+    else
+      if abs(code - boundary + 0.5) > 1
+        echo "period $&k: code $&code is not next to threshold $&boundary"
+        let failed = failed + 1
+      end
     end
     let times[k] = settled
     let sides[k] = code ge boundary
+    let dones[k] = done
     let k = k + 1
   end
 
-  * narrow each threshold's bracket, and keep a pair that straddles it
+  * move each threshold's search on from its periods
   let k = 0
   while k < used
     let j = threshold[k]
+    let kind = kinds[k]
     let offset = levels[k] - (j - 9) * 0.075
-    let lows = {$store}.low
-    let highs = {$store}.high
-    if (sides[k] eq 0) * (offset ge lows[j]) * (offset lt highs[j])
-      let {$store}.low[j] = offset
-      let {$store}.lowtime[j] = times[k]
-      let {$store}.lowseen[j] = 1
+    let omv = offset * 1000
+    let pend = {$store}.pending
+    let stages = {$store}.stage
+    let lowers = {$store}.lower
+    let uppers = {$store}.upper
+    let lowersides = {$store}.lowerside
+    let verifieds = {$store}.verified
+    let anchors = {$store}.anchor
+    let steps = {$store}.step
+    let lastsides = {$store}.lastside
+    let directions = {$store}.direction
+    let pairsdone = {$store}.pairs
+
+    * search period not done, pair around it
+    if (pend[j] eq 1) * (kind eq 0) * (dones[k] < 0.5)
+      echo "threshold $&j: unresolved at $&omv mV from ideal, the pair goes around it"
+      let {$store}.stage[j] = 3
+      let {$store}.lower[j] = offset - 2 * near
+      let {$store}.upper[j] = offset + 2 * near
+      let {$store}.lowerside[j] = 0
+      let {$store}.verified[j] = 0
     end
-    if (sides[k] eq 1) * (offset le highs[j]) * (offset gt lows[j])
-      let {$store}.high[j] = offset
-      let {$store}.hightime[j] = times[k]
-      let {$store}.highseen[j] = 1
+
+    * period on the ideal threshold
+    if (pend[j] eq 1) * (kind eq 0) * (dones[k] > 0.5) * (stages[j] eq 0)
+      let {$store}.lastside[j] = sides[k]
+      let {$store}.direction[j] = 1 - 2 * sides[k]
+      let {$store}.anchor[j] = 0
+      let {$store}.step[j] = 9m
+      let {$store}.probe[j] = 3m * (1 - 2 * sides[k])
+      let {$store}.stage[j] = 1
     end
-    if (pass > 0) * (k - 2 * floor(k / 2) eq 1)
-      if sides[k - 1] ne sides[k]
-        let {$store}.ready[j] = max(times[k - 1], times[k])
-        let {$store}.pending[j] = 0
+
+    * stepping away until the code changes
+    if (pend[j] eq 1) * (kind eq 0) * (dones[k] > 0.5) * (stages[j] eq 1)
+      if sides[k] eq lastsides[j]
+        if abs(offset) > farthest - 1u
+          echo "threshold $&j: not straddled within 36 mV of the ideal threshold"
+          let failed = failed + 1
+          let {$store}.pending[j] = 2
+        else
+          let next = offset + directions[j] * steps[j]
+          if abs(next) > farthest
+            let next = farthest * directions[j]
+          end
+          let {$store}.anchor[j] = offset
+          let {$store}.step[j] = steps[j] * 3
+          let {$store}.probe[j] = next
+        end
+      else
+        let {$store}.lower[j] = min(offset, anchors[j])
+        let {$store}.upper[j] = max(offset, anchors[j])
+        let {$store}.lowerside[j] = sides[k]
+        if directions[j] > 0
+          let {$store}.lowerside[j] = lastsides[j]
+        end
+        let {$store}.verified[j] = 1
+        let {$store}.stage[j] = 2
+      end
+    end
+
+    * bisection period
+    if (pend[j] eq 1) * (kind eq 0) * (dones[k] > 0.5) * (stages[j] eq 2)
+      if sides[k] eq lowersides[j]
+        let {$store}.lower[j] = offset
+      else
+        let {$store}.upper[j] = offset
+      end
+    end
+
+    * pair, both periods in
+    if (pend[j] eq 1) * (kind eq 2)
+      if dones[k - 1] * dones[k] < 0.5
+        let cmv = floor((omv - 0.1) * 1e4 + 0.5) / 1e4
+        echo "threshold $&j: the pair around $&cmv mV from ideal is not done by the SAR reset"
+        let failed = failed + 1
+        let {$store}.pending[j] = 2
+      else
+        if sides[k - 1] ne sides[k]
+          let {$store}.ready[j] = max(times[k - 1], times[k])
+          let {$store}.pending[j] = 0
+        else
+          let centre = offset - near
+          let {$store}.pairs[j] = pairsdone[j] + 1
+          if verifieds[j] > 0.5
+            if sides[k] eq lowersides[j]
+              let {$store}.lower[j] = centre + near
+              let {$store}.upper[j] = max(uppers[j], centre + 3 * near)
+            else
+              let {$store}.upper[j] = centre - near
+              let {$store}.lower[j] = min(lowers[j], centre - 3 * near)
+            end
+          else
+            let heading = 1 - 2 * sides[k]
+            let {$store}.stage[j] = 1
+            let {$store}.lastside[j] = sides[k]
+            let {$store}.direction[j] = heading
+            let {$store}.anchor[j] = centre + heading * near
+            let {$store}.step[j] = 9m
+            let {$store}.probe[j] = centre + heading * (near + 3m)
+          end
+          if pairsdone[j] + 1 ge pairlimit
+            echo "threshold $&j: no straddling pair at 0.1 mV in $&pairlimit pairs"
+            let failed = failed + 1
+            let {$store}.pending[j] = 2
+          end
+        end
       end
     end
     let k = k + 1
   end
 
-  * take tau from the coarse thresholds, which have two periods on one side
-  if pass eq 0
-    let count = 0
-    let k = 0
-    while k < used
-      let j = threshold[k]
-      let offset = levels[k] - (j - 9) * 0.075
-      if (fourflag[j] eq 1) * (abs(offset - inner) < 1e-7)
-        let tau = tau + (times[k] - times[k - 2] + times[k - 1] - times[k - 3]) / (2 * ln(outer / inner))
-        let count = count + 1
-      end
-      let k = k + 1
-    end
-    if count > 0
-      let tau = tau / count
-    end
-    if tau le 0
-      let tau = 30e-12
-      echo "no usable pair on one side for tau, the search starts from 30 ps"
-    end
-    let tps = tau * 1e12
-    echo "tau $&tps ps"
-  end
-
-  * place the next guess inside each bracket from the times at its two ends
-  let lows = {$store}.low
-  let highs = {$store}.high
-  let lowtimes = {$store}.lowtime
-  let hightimes = {$store}.hightime
-  let lowseens = {$store}.lowseen
-  let highseens = {$store}.highseen
+  * place the next bisection period or pair
   let pend = {$store}.pending
+  let stages = {$store}.stage
+  let lowers = {$store}.lower
+  let uppers = {$store}.upper
   let j = 0
   while j < thresholds
-    if pend[j] eq 1
-      if (lowseens[j] eq 0) + (highseens[j] eq 0) + (lows[j] ge highs[j])
-        echo "threshold $&j: not bracketed within 12 mV of the ideal threshold"
-        let failed = failed + 1
-        let {$store}.pending[j] = 2
-      else
-        let ratio = exp((hightimes[j] - lowtimes[j]) / tau)
-        let x = (lows[j] + ratio * highs[j]) / (1 + ratio)
-        let x = max(x, lows[j] + near)
-        let x = min(x, highs[j] - near)
-        if highs[j] - lows[j] < 2 * near
-          let x = (lows[j] + highs[j]) / 2
-        end
-        let {$store}.guess[j] = x
-        let lmv = lows[j] * 1000
-        let hmv = highs[j] * 1000
-        let xmv = x * 1000
-        echo "threshold $&j: between $&lmv and $&hmv mV from ideal, next try $&xmv mV"
+    if (pend[j] eq 1) * (stages[j] > 1.5)
+      let middle = (lowers[j] + uppers[j]) / 2
+      let {$store}.probe[j] = middle
+      if abs(uppers[j] - lowers[j]) le resolution
+        let {$store}.stage[j] = 3
       end
+      let lmv = lowers[j] * 1000
+      let umv = uppers[j] * 1000
+      let xmv = middle * 1000
+      echo "threshold $&j: between $&lmv and $&umv mV from ideal, next try $&xmv mV"
     end
     let j = j + 1
   end
@@ -365,21 +444,26 @@ end
 * report each threshold and the worst
 let worst = 0
 let readies = {$store}.ready
-let guesses = {$store}.guess
+let probes = {$store}.probe
 let pend = {$store}.pending
 let j = 0
 while j < thresholds
   let rns = readies[j] * 1e9
-  let xmv = guesses[j] * 1000
+  let xmv = probes[j] * 1000
   if pend[j] eq 0
     echo "threshold $&j at $&xmv mV from ideal: ready $&rns ns"
     let worst = max(worst, rns)
-  else
-    echo "threshold $&j: no straddling pair at 0.1 mV"
+  end
+  if pend[j] eq 1
+    echo "threshold $&j: still open when the search stopped"
     let failed = failed + 1
+  end
+  if pend[j] eq 2
+    echo "threshold $&j: no time"
   end
   let j = j + 1
 end
+echo "search took $&passcount passes and $&spent periods"
 if failed > 0
   echo "$&failed measures could not be made, no figure"
 else

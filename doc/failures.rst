@@ -303,9 +303,22 @@ The timing search lost thresholds away from 0 V
 
 The timing search cost over 20 minutes of CPU a corner
    One period of the quantizer cost 13 s of CPU at reltol 1e-4, and the search needs over a
-   hundred. The bench now runs KLU at reltol 1e-3, as the modulator does, and stops after three
-   passes. A threshold that is not straddled at 0.1 mV by then gives no figure, and the run
-   fails.
+   hundred. The bench first ran KLU at reltol 1e-3 and stopped after three passes.
+
+The timing search straddled almost no threshold
+   Its guess came from the times at the two ends of the bracket, which differ mostly by the
+   logic path taken rather than by the metastable term, so the guess sat at one end and the
+   bracket narrowed from one side. Threshold 3 also lay 12 to 24 mV above ideal at tt, outside
+   the first pass's 12 mV. The search now starts on the ideal threshold, steps out by 3, 12 and
+   36 mV towards the side the code points to, bisects to 0.4 mV and then tries pairs 0.1 mV on
+   either side, moving the pair up to four times.
+
+Reltol 1e-3 gave wrong codes
+   A 24-period deck at tt with y alternating between 525 mV and about 602 mV gave codes 16, 17
+   and once 19 for identical 525 mV periods at reltol 1e-3, and 16 every time at 3e-4 and 1e-4.
+   Thresholds found at 1e-3 differed from those at 3e-4 by up to several mV. The timing bench
+   now runs KLU at reltol 3e-4 with trapezoidal integration, which gave the codes of 1e-4 for
+   3.6 s of CPU a period against 7.4 s, within a budget of 155 periods.
 
 The SAR still misses CLKD at the slow corners (open)
    The asynchronous loop takes 8 to 10 FO4 a step at ss_hot and ss_cold, not the 5 that the
