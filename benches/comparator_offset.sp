@@ -46,7 +46,7 @@ xload5 f1 0 cparasitic c=5f
 xload6 f0 0 cparasitic c=5f
 
 .option rshunt=1e12
-.options klu reltol=1e-3
+.options klu reltol=3e-4 method=trap
 
 * The +300 mV comparator drives c3. Each pass strobes it at 10 levels spread evenly over the
 * bracket, and the next pass takes the two levels where c3 changes as its bracket, widened by a

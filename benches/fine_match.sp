@@ -38,7 +38,7 @@ xload5 f1 0 cparasitic c=5f
 xload6 f0 0 cparasitic c=5f
 
 .option rshunt=1e12
-.options klu reltol=1e-3
+.options klu reltol=3e-4 method=trap
 
 * Ten periods bisect the code change at 150 mV, the first fine decision inside a coarse
 * interval, from a 50 mV bracket to 0.05 mV. The SAR comparator's offset is the top-plate

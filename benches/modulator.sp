@@ -68,10 +68,12 @@ rclkd clkd_s clkd 50
 xdut vinp vinn vcmi vcmq vrefp vrefn vc1p vc1n vc2p vc2n vc3p vc3n
 + ibota1 ibota2 ibdac clkc clks clkd rst c0 c1 c2 f0 f1 f2 vdd 0 hemiq
 
-* use KLU at the default tolerance for this run alone
+* use KLU at reltol 3e-4 with trapezoidal integration for this run alone
 * With about 690 transistors the run took over 2 s of CPU a nanosecond with the sparse solver
-* at reltol 1e-4, and KLU at 1e-3 halves that and more.
-.options klu reltol=1e-3
+* at reltol 1e-4, and KLU at 1e-3 halves that and more. At 1e-3 the quantizer alone gave wrong
+* codes for identical periods, and 3e-4 with trapezoidal integration cost 4 % more than 1e-3
+* with Gear on a 100 ns slice at tt.
+.options klu reltol=3e-4 method=trap
 
 .control
 set wr_singlescale
