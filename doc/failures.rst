@@ -321,12 +321,58 @@ Reltol 1e-3 gave wrong codes
    3.6 s of CPU a period against 7.4 s, within a budget of 155 periods.
 
 The SAR still misses CLKD at the slow corners (open)
-   The asynchronous loop takes 8 to 10 FO4 a step at ss_hot and ss_cold, not the 5 that the
-   plan asks, and in the timing search periods at ss_hot and ss_cold finished between 4.5 and
-   4.95 ns against the 4.2 ns limit, with some not done by the SAR reset. A comparator reset
-   built from low-threshold inverters and a NOR, which avoids the early reset above, costs
-   about 0.4 ns at the slow corners. At tt the periods 0.1 mV from a threshold finished in 3.55
-   to 3.70 ns. This stays in ``signoff/pending``.
+   The asynchronous loop of the second cut took 8 to 10 FO4 a step at ss_hot and ss_cold, and
+   in the timing search periods there finished between 4.5 and 4.95 ns, some not by the SAR
+   reset. The third cut below brings a normal step to about 0.75 ns at ss_hot (0.4 ns from a
+   decision to the restart, half of it waiting for the array, and 0.32 ns for the decision),
+   and in a short deck of the timing bench's clocks, searching seven thresholds and timing y
+   0.1 mV on each side, the slowest period finished at 3.47 ns at tt, 4.39 ns at ss_hot,
+   4.19 ns at ss_cold and 2.77 ns at ff_cold, with periods far from a threshold at about
+   3.55 ns at the slow corners. A decision 0.1 mV from a threshold still takes 0.6 to 0.9 ns
+   longer at the slow corners, because the latch nodes sit near mid-rail, where an NMOS and a
+   PMOS threshold nearly add up to VDD at -40 C. A comparator that decides faster there, or a
+   timeout that forces a near-threshold step, is the next step. This stays in
+   ``signoff/pending``.
+
+Third cut: SAR
+--------------
+
+A PMOS finger wider than about 12 um carried no more current
+   In this kit one sg13_lv_pmos finger of 40 um carries less current than one of 10 um (0.39
+   against 0.45 mA), so the 16 um single-finger capacitor drivers and comparator tail were far
+   weaker than drawn. The f2 and f1 drivers are 24 um in four fingers and 12 um in two, and
+   the tail two fingers of 8 um. The f2 step settles in about 200 ps after the decision at
+   ss_hot, against 330 ps.
+
+The step-3 flags drooped to 0.65 V
+   With wider capture stacks, the comparator pulses of the earlier steps shared each flag's
+   charge with the stack's inner nodes. Each flag is now held precharged by its own arm signal
+   until its step is armed.
+
+A shared arm pull-up raised arm3 early
+   Charge stored on a shared node lifted arm3 while the comparator output was still high. Each
+   arm has its own pull-up stack again.
+
+The preamplifier and the latch remembered the last decision
+   Clamps fighting a tail that stays on left the preamplifier outputs about 60 mV apart, and the
+   latch sources were left 80 to 240 mV apart, so the last decision repeated. An equalizer on
+   the preamplifier and a wider precharge and equalizer on the latch sources clear both.
+
+The latch hung near mid-rail at ss
+   Near a threshold both latch nodes sat at about 0.45 V for 90 to 200 ps at -40 C. Feedback
+   PMOS driven by the internal outputs and an 8 um / 0.15 um latch pair cut a 0.1 mV decision
+   at ss_hot by about 0.3 ns.
+
+Both outputs rose together at ff_cold and tt
+   Output inverters with a higher threshold let both outputs rise near a threshold, which gave
+   partial pulses and codes away from the threshold at ff_cold. The outputs now come from a NOR
+   latch behind low-threshold internal inverters, so only one can rise.
+
+An earlier restart or start gave wrong codes at ff_cold
+   Releasing the preamplifier one gate earlier gave wrong codes even in mid-code at ff_cold
+   (-562.5 mV read as code 1), and a faster start path began the first decision before the
+   coarse step had settled, which moved the +150 mV threshold by more than 8 mV and broke
+   monotonicity. Both stay as they are.
 
 The SAR comparator's offset is 8.6 mV at 3 sigma (open)
    Three attempts were made on the comparator of the second cut, from a baseline of 8.19 mV

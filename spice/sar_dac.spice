@@ -77,38 +77,40 @@ xswc3np bc3n trkb yn vdd sg13_lv_pmos w=3u l=0.2u ad=1.02p as=1.02p pd=6.68u ps=
 
 * switch the fine capacitor f2, 4 units
 * Both plates start at VREFN, and the decision raises one of them to VREFP.
+* The PMOS drivers are split into fingers of 6 um. A single sg13_lv_pmos finger carries no more
+* current above about 12 um, and a 40 um finger carries less than a 10 um one.
 xcf4p1 topp bf4p cap_cmim w=2.5u l=2.5u  $ unit Cu
 xcf4p2 topp bf4p cap_cmim w=2.5u l=2.5u  $ unit Cu
 xcf4p3 topp bf4p cap_cmim w=2.5u l=2.5u  $ unit Cu
 xcf4p4 topp bf4p cap_cmim w=2.5u l=2.5u  $ unit Cu
-xdf4pp bf4p high1b vrefp vdd sg13_lv_pmos w=16u l=0.13u ad=5.44p as=5.44p pd=32.68u ps=32.68u  $ 4 um per unit, settles the step to 0.1 mV before the next decision
-xdf4pna bf4p high1b bf4p_d vss sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ 2-high stack, 2 um per unit each
-xdf4pnb bf4p_d en vrefn vss sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ enable, off while tracking
+xdf4pp bf4p high1b vrefp vdd sg13_lv_pmos w=24u l=0.13u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u  $ 6 um per unit in four 6 um fingers, settles the step before the next decision
+xdf4pna bf4p high1b bf4p_d vss sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u  $ 2-high stack, 1.5 um per unit each, only holds VREFN
+xdf4pnb bf4p_d en vrefn vss sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u  $ enable, off while tracking
 xswf4pn bf4p trk yp vss sg13_lv_nmos w=4u l=0.3u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 1 um per unit, L 0.3 um for its low Vth at -40 C: 30 kohm mid-rail at ss, 9 tau in the track phase
 xswf4pp bf4p trkb yp vdd sg13_lv_pmos w=3u l=0.2u ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ 0.75 um per unit, takes over above mid-rail
 xcf4n1 topn bf4n cap_cmim w=2.5u l=2.5u  $ unit Cu
 xcf4n2 topn bf4n cap_cmim w=2.5u l=2.5u  $ unit Cu
 xcf4n3 topn bf4n cap_cmim w=2.5u l=2.5u  $ unit Cu
 xcf4n4 topn bf4n cap_cmim w=2.5u l=2.5u  $ unit Cu
-xdf4np bf4n low1b vrefp vdd sg13_lv_pmos w=16u l=0.13u ad=5.44p as=5.44p pd=32.68u ps=32.68u  $ 4 um per unit, settles the step to 0.1 mV before the next decision
-xdf4nna bf4n low1b bf4n_d vss sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ 2-high stack, 2 um per unit each
-xdf4nnb bf4n_d en vrefn vss sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ enable, off while tracking
+xdf4np bf4n low1b vrefp vdd sg13_lv_pmos w=24u l=0.13u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u  $ 6 um per unit in four 6 um fingers, settles the step before the next decision
+xdf4nna bf4n low1b bf4n_d vss sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u  $ 2-high stack, 1.5 um per unit each, only holds VREFN
+xdf4nnb bf4n_d en vrefn vss sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u  $ enable, off while tracking
 xswf4nn bf4n trk yn vss sg13_lv_nmos w=4u l=0.3u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 1 um per unit, L 0.3 um for its low Vth at -40 C: 30 kohm mid-rail at ss, 9 tau in the track phase
 xswf4np bf4n trkb yn vdd sg13_lv_pmos w=3u l=0.2u ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ 0.75 um per unit, takes over above mid-rail
 
 * switch the fine capacitor f1, 2 units
 xcf2p1 topp bf2p cap_cmim w=2.5u l=2.5u  $ unit Cu
 xcf2p2 topp bf2p cap_cmim w=2.5u l=2.5u  $ unit Cu
-xdf2pp bf2p high2b vrefp vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ 4 um per unit, as for f2
-xdf2pna bf2p high2b bf2p_d vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 2-high stack, 2 um per unit each
-xdf2pnb bf2p_d en vrefn vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ enable, off while tracking
+xdf2pp bf2p high2b vrefp vdd sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u  $ 6 um per unit in two 6 um fingers, as for f2
+xdf2pna bf2p high2b bf2p_d vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ 2-high stack, 1.5 um per unit each, as for f2
+xdf2pnb bf2p_d en vrefn vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ enable, off while tracking
 xswf2pn bf2p trk yp vss sg13_lv_nmos w=2u l=0.3u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 1 um per unit, L 0.3 um for its low Vth at -40 C: 30 kohm mid-rail at ss, 9 tau in the track phase
 xswf2pp bf2p trkb yp vdd sg13_lv_pmos w=1.5u l=0.2u ad=0.51p as=0.51p pd=3.68u ps=3.68u  $ 0.75 um per unit, takes over above mid-rail
 xcf2n1 topn bf2n cap_cmim w=2.5u l=2.5u  $ unit Cu
 xcf2n2 topn bf2n cap_cmim w=2.5u l=2.5u  $ unit Cu
-xdf2np bf2n low2b vrefp vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ 4 um per unit, as for f2
-xdf2nna bf2n low2b bf2n_d vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 2-high stack, 2 um per unit each
-xdf2nnb bf2n_d en vrefn vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ enable, off while tracking
+xdf2np bf2n low2b vrefp vdd sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u  $ 6 um per unit in two 6 um fingers, as for f2
+xdf2nna bf2n low2b bf2n_d vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ 2-high stack, 1.5 um per unit each, as for f2
+xdf2nnb bf2n_d en vrefn vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ enable, off while tracking
 xswf2nn bf2n trk yn vss sg13_lv_nmos w=2u l=0.3u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 1 um per unit, L 0.3 um for its low Vth at -40 C: 30 kohm mid-rail at ss, 9 tau in the track phase
 xswf2np bf2n trkb yn vdd sg13_lv_pmos w=1.5u l=0.2u ad=0.51p as=0.51p pd=3.68u ps=3.68u  $ 0.75 um per unit, takes over above mid-rail
 
