@@ -35,7 +35,7 @@ layout-picture: layout
 	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -rd gds=build/gds/quantizer.gds \
 		-rd png=doc/quantizer_layout.png -rd width=760 -rd height=1040 -r layout/snapshot.py
 
-modulator: setup
+modulator: layout
 	signoff sim $(CONFIG) modulator --corner tt
 	$(PYTHON) scripts/plot_spectrum.py $(RUNS)/tt/codes.txt doc/spectrum.png
 
@@ -44,7 +44,7 @@ modulator: setup
 # doc/crossings.rst, and it is not part of CI.
 CROSSINGS := ss_low_cold,ss_low_hot,ss_high_cold,ss_high_hot,ff_low_cold,ff_low_hot,ff_high_cold,ff_high_hot
 
-crossings: setup
+crossings: layout
 	mkdir -p build
 	signoff sim -j $(JOBS) --out build/crossings crossings/crossings.toml ota1_loop ota1_cmfb ota2_loop \
 		ota2_cmfb loop_step coarse_cm quantizer_timing dac_step --corner $(CROSSINGS) 2>&1 | tee build/crossings.log
@@ -53,14 +53,14 @@ crossings: setup
 # The modulator's four corners set the time, and signoff starts the rows in the order of the
 # locked limits, where the quantizer's long benches come first. Four slots more than the cores
 # start the modulator at once, and the quantizer's own runs yield to it.
-test: unit
+test: unit layout
 	mkdir -p build
 	$(MAKE) --no-print-directory -j 2 signoff-hemiq signoff-quantizer
 
-signoff-hemiq: setup
+signoff-hemiq: layout
 	signoff run -j $(HEMIQ_JOBS) signoff/hemiq.toml 2>&1 | tee build/signoff-hemiq.log
 
-signoff-quantizer: setup
+signoff-quantizer: layout
 	nice -n 10 signoff run -j 2 signoff/quantizer.toml 2>&1 | tee build/signoff-quantizer.log
 
 clean:

@@ -1,5 +1,6 @@
 Coarse comparator threshold against reference common mode
 .include sources.inc
+.include ../spice/coarse_comparator.spice
 
 * supply, VCMQ at half of it, and a ladder whose centre can be moved off VCMQ
 vsupply vdd 0 {vdd}

@@ -1,6 +1,5 @@
 Coarse comparator offset
 .include sources.inc
-.include ../spice/quantizer.spice
 
 * supply, common mode and the reference ladder
 vsupply vdd 0 {vdd}

@@ -1,6 +1,5 @@
 Fine SAR matching
 .include sources.inc
-.include ../spice/quantizer.spice
 
 * supply, common mode and the reference ladder (VREFP - VREFN = 10 LSB)
 vsupply vdd 0 {vdd}

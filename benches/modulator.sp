@@ -2,7 +2,6 @@ Hemiq modulator, 4 periods from reset and 256 with a -3 dBFS tone
 .include sources.inc
 .include ../spice/integrator1.spice
 .include ../spice/integrator2.spice
-.include ../spice/quantizer.spice
 .include ../spice/dac.spice
 .include ../spice/hemiq.spice
 

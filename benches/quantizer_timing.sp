@@ -1,6 +1,5 @@
 Quantizer timing
 .include sources.inc
-.include ../spice/quantizer.spice
 
 * supply, common mode and the reference ladder (VREFP - VREFN = 10 LSB)
 vsupply vdd 0 {vdd}
@@ -195,7 +194,7 @@ let pending = vector(thresholds) * 0 + 1
 let failed = 0
 let spent = 0
 let passcount = 0
-save v(vdd) v(c1) v(c2) v(c3) v(f2) v(f1) v(f0) v(xquantizer.xlogic.stop)
+save v(vdd) v(c1) v(c2) v(c3) v(f2) v(f1) v(f0) v(xquantizer.xlogic_stop)
 
 * Stages: 0 the period on the ideal threshold, 1 stepping away, 2 bisection, 3 pairs.
 * Slot kinds: 0 a search period, 1 and 2 the low and high periods of a pair.
@@ -269,7 +268,7 @@ while pass < passes
     let jend = vecmax(idx * (time le tend))
     let window = (time gt (begin + 0.1e-9)) * (time lt tend)
     let settled = 0
-    foreach node c1 c2 c3 f2 f1 f0 xquantizer.xlogic.stop
+    foreach node c1 c2 c3 f2 f1 f0 xquantizer.xlogic_stop
       let wave = v($node)
       let wrongside = ((wave - half) * (wave[jend] - half)) lt 0
       let i = vecmax(idx * window * wrongside)
@@ -282,7 +281,7 @@ while pass < passes
     let code = code + 4 * (v(f2)[jend] gt half) + 2 * (v(f1)[jend] gt half) + (v(f0)[jend] gt half)
     let j = threshold[k]
     let boundary = j + 1
-    let done = v(xquantizer.xlogic.stop)[jend] gt half
+    let done = v(xquantizer.xlogic_stop)[jend] gt half
     let sns = settled * 1e9
     let ymv = levels[k] * 1000
     echo "pass $&pass period $&k: y $&ymv mV, code $&code, settled $&sns ns"

@@ -29,10 +29,13 @@ TRACK_PITCH = 0.42
 TRACK_GAP = 0.8
 # Matched nets take tracks two apart between empty ones, so that both see the same stubs and neighbours.
 PAIRS = {"topp": "topn", "fp": "fn", "xp": "xn", "op": "on", "il": "ir", "dl": "dr", "al": "ar"}
-PAIRED = set(PAIRS) | set(PAIRS.values())
-# Clocks and the SAR loop's long nets get empty neighbours too, against their coupling load.
-SPACED = {"clkcq", "clksq", "clksb", "cmpp", "cmpn", "run", "high1b", "low1b", "high2b", "low2b"}
+# Clocks, the SAR loop's nets and the coarse decisions get empty neighbours too, against their
+# coupling load: the decisions run the height of the core from inverters of 1 um.
+SPACED = {"clkcq", "clksq", "clksb", "cmpp", "cmpn", "run", "high1b", "low1b", "high2b", "low2b",
+          "c1p", "c1n", "c2p", "c2n", "c3p", "c3n"}
 COLUMN_PITCH = 0.5
+# Inner columns run side by side through whole rows, so they stand further apart than tracks.
+INNER_GAP = 1.2
 SUPPLY_WIDTH = 0.8
 DEVICE_GAP = 1.0
 TAP_GAP = {"nmos": 0.6, "pmos": 0.9}
@@ -105,15 +108,6 @@ class Library:
         self.cells = {cell.name: cell for cell in gdstk.read_gds(str(library)).cells}
 
 
-def finger_count(width, finger):
-    # Fingers stay on the 10 nm grid, because the PCells leave the contacts out of other widths.
-    nanometres = round(width * 1000)
-    count = max(1, -(-nanometres // round(finger * 1000)))
-    while nanometres % (count * 10):
-        count += 1
-    return count
-
-
 def boxes(cell, layer):
     found = {tuple(map(tuple, polygon.bounding_box())) for polygon in cell.polygons
              if (polygon.layer, polygon.datatype) == layer}
@@ -160,6 +154,7 @@ class Row:
     pins: list = field(default_factory=list)
     taps: list = field(default_factory=list)
     flipped: bool = False
+    devices: bool = False
 
 
 # ntap1 is drawn 1 um wide, since a narrower one fails NBL.a on its nBuLay. Its pieces stand 0.3 um apart
@@ -168,33 +163,48 @@ TAPS = {"nmos": ("ptap1", "vss", 0.6, 0.5), "pmos": ("ntap1", "vdd", 1.0, 0.3)}
 TAP_LENGTH = 2.0
 
 
-def mos_entries(entries, devices, finger, library):
-    """Give the kind, variant and nets of every entry in a row table ('name', 'name/2', 'dummy name')."""
+def mos_entries(entries, devices, library):
+    """Give the kind, variant and nets of every entry in a row table ('name', 'name/2', 'dummy name').
+
+    Every device keeps the schematic's gate count, so that the extraction holds no more transistors than
+    the schematic: a half takes half of the stripes.
+    """
     for entry in entries:
         *dummy, path = entry.split()
         name, _, parts = path.partition("/")
         model, (drain, gate, source, _), params = devices[name]
         kind = "pmos" if model.endswith("pmos") else "nmos"
-        if dummy:
-            drain = gate = source = TAPS[kind][1]
-        width = microns(params["w"]) / int(parts or 1)
-        count = finger_count(width, finger)
-        variant = library.want(kind, w=f"{width:g}u", l=f"{microns(params['l']):g}u", ng=str(count))
-        yield kind, variant, drain, gate, source
+        stripes, parts = int(params.get("ng", 1)), int(parts or 1)
+        if stripes % parts:
+            raise SystemExit(f"quantizer: {name} has {stripes} gates and cannot be drawn in {parts} parts")
+        width = microns(params["w"]) / parts
+        variant = library.want(kind, w=f"{width:g}u", l=f"{microns(params['l']):g}u", ng=str(stripes // parts))
+        yield kind, variant, drain, gate, source, bool(dummy)
 
 
-def device_row(name, kind, finger, facing, entries, devices, library):
-    """Place devices left to right, every terminal on an M2 stub down to the row's lower edge.
+def device_row(name, kind, facing, entries, devices, library, start=0.0, ties=None):
+    """Place devices left to right from start, every terminal on an M2 stub down to the row's lower edge.
 
     A PMOS row may hold NMOS devices, which take their substrate ties from the NMOS row next to it.
+    Ties stretch over the span given, so that they can serve such a neighbour.
     """
-    row = Row(gdstk.Cell(name), flipped=facing == "up")
-    cell, base, x = row.cell, 0.6, DEVICE_GAP
-    runs = []
-    for device_kind, variant, drain, gate, source in mos_entries(entries, devices, finger, library):
+    row = Row(gdstk.Cell(name), flipped=facing == "up", devices=True)
+    cell, base, x = row.cell, 0.6, start + DEVICE_GAP
+    runs, finger = [], 0.0
+    for device_kind, variant, drain, gate, source, dummy in mos_entries(entries, devices, library):
         if device_kind != kind and kind == "nmos":
             raise SystemExit(f"quantizer: {name} is an NMOS row and cannot hold a PMOS device")
         device = library.cells[variant]
+        active = boxes(device, ACTIV)
+        finger = max(finger, max(box[1][1] for box in active))
+        right = x + max(box[1][0] for box in active)
+
+        # A dummy is its gate alone, so that it shapes the poly like a neighbour and extracts as no device.
+        if dummy:
+            for (x0, y0), (x1, y1) in boxes(device, GATPOLY):
+                rect(cell, GATPOLY, x + x0, base + y0, x + x1, base + y1)
+            x = right + DEVICE_GAP
+            continue
         cell.add(gdstk.Reference(device, (x, base)))
 
         # The PCells draw bare gate fingers, so a poly bar joins them under the device and takes one
@@ -214,7 +224,6 @@ def device_row(name, kind, finger, facing, entries, devices, library):
             cut(cell, 1, centre, base + 0.145)
             rect(cell, METAL[2], centre - 0.1, 0, centre + 0.1, base + 0.29)
             row.pins.append((centre, drain if index % 2 else source, 2, "bottom"))
-        right = x + max(box[1][0] for box in boxes(device, ACTIV))
         if runs and runs[-1][0] == device_kind:
             runs[-1][2] = right
         else:
@@ -222,6 +231,8 @@ def device_row(name, kind, finger, facing, entries, devices, library):
         x = right + DEVICE_GAP
 
     # body ties in short pieces along the far side of each run of the row's kind
+    if ties:
+        runs = [[kind, min(ties[0], runs[0][1]), max(ties[1], runs[-1][2])]]
     pcell, supply, tap_width, tap_gap = TAPS[kind]
     tap = library.cells[library.want(pcell, w=f"{TAP_LENGTH:g}u", l=f"{tap_width:g}u")]
     tap_y = base + finger + TAP_GAP[kind]
@@ -237,9 +248,9 @@ def device_row(name, kind, finger, facing, entries, devices, library):
         if kind == "pmos":
             rect(cell, NWELL, start - 0.65, 0, end + 0.35, row.height)
     rail = tap_y + tap_width / 2
-    rect(cell, METAL[1], runs[0][1], rail - 0.13, x, rail + 0.13)
+    rect(cell, METAL[1], runs[0][1], rail - 0.13, runs[-1][2], rail + 0.13)
     row.taps.append((rail, supply, runs[0][1]))
-    row.width = x
+    row.width = max(x, runs[-1][2] + DEVICE_GAP)
     return row
 
 
@@ -288,8 +299,9 @@ def array_row(name, table, devices, library):
     """Draw the unit array in two halves, topp's and topn's, inside a ring of vss dummies.
 
     Each half's top plates merge into one TopMetal1 plate, and a dummy column between the halves keeps
-    the two plates from facing each other. A missing dummy under each half makes room for the island that
-    takes its top plate down to M4. Bottom plates leave upwards on M4 tracks under their columns.
+    the two plates from facing each other. A missing dummy next to that column under each half makes room
+    for the island that takes its top plate down to M4, close to the comparator's inputs. Bottom plates leave
+    upwards on M4 tracks under their columns.
     """
     row = Row(gdstk.Cell(name))
     cell = row.cell
@@ -298,7 +310,7 @@ def array_row(name, table, devices, library):
     half = len(table[0]) // 2
     columns = 2 * half + 3
     middle = half + 1
-    holes = (middle - half // 2, middle + half // 2)
+    holes = (middle - 1, middle + 1)
     xs = [1.0 + column * pitch_x for column in range(columns)]
     ring_bottom = 0.8
     ys = [ring_bottom + RING_PITCH + index * pitch_y for index in range(len(table))]
@@ -368,7 +380,10 @@ def array_row(name, table, devices, library):
 
 # channels and columns
 def assemble(name, rows, ports):
-    """Stack the rows with a channel of M3 tracks between neighbours, and join channels on M4 columns at the sides."""
+    """Stack the rows with a channel of M3 tracks between neighbours, and join channels on M4 columns.
+
+    A net's column runs inside the block where only device rows lie between its channels, else at a side.
+    """
     top = gdstk.Cell(name)
 
     # sort the pins into the channel under each row and the one above the last
@@ -388,12 +403,34 @@ def assemble(name, rows, ports):
         for _, net, _ in row.taps:
             spans.setdefault(net, set()).update((index, index + 1))
 
-    # columns on the side nearer each net's pins, supplies outermost on the left
+    # Inner columns cross device rows alone, which hold no M3 or M4. They keep clear of the M4 stubs
+    # in the channels they pass and of each other.
     width = max(row.width for row in rows)
-    shared = [net for net in spans if len(spans[net]) > 1 or net in ports or net in SUPPLIES]
+    columns = {}
+    crossing = [{side for _, _, level, side in pins if level == 2} == {"above", "below"} for pins in channels]
+    stubs = [[x for x, _, level, side in pins if level == 4 or (crossing[index] and side == "below")]
+             for index, pins in enumerate(channels)]
+    inner = sorted((max(found) - min(found), net) for net, found in spans.items()
+                   if len(found) > 1 and net not in ports and net not in SUPPLIES
+                   and all(rows[index].devices for index in range(min(found), max(found))))
+    for _, net in inner:
+        low, high = min(spans[net]), max(spans[net])
+        blocked = [(x, COLUMN_PITCH) for index in range(low, high + 1) for x in stubs[index]]
+        blocked += [(x, INNER_GAP + COLUMN_PITCH * (net in SPACED or other in SPACED))
+                    for other, (x, _) in columns.items() if min(spans[other]) <= high and max(spans[other]) >= low]
+        xs = sorted(places[net])
+        for step in range(1000):
+            x = round(xs[len(xs) // 2] + (step + 1) // 2 * 0.05 * (-1) ** step, 3)
+            if all(abs(x - other) >= gap for other, gap in blocked):
+                columns[net] = (x, WIRE)
+                break
+
+    # The other columns stand on the side nearer each net's pins, supplies outermost on the left. They run
+    # much of the core's height, so spaced nets keep two pitches to their neighbours.
+    shared = [net for net in spans if (len(spans[net]) > 1 or net in ports or net in SUPPLIES) and net not in columns]
     shared += [net for net in ports if net not in shared]
     shared.sort(key=lambda net: (net in SUPPLIES, max(spans.get(net, {0})) - min(spans.get(net, {0})), net))
-    columns, edges = {}, {"left": -1.0, "right": width + 1.0}
+    edges = {"left": -1.0, "right": width + 1.0}
     for net in shared:
         xs = places.get(net, [0.0])
         side = "right" if net not in SUPPLIES and sum(xs) / len(xs) > width / 2 else "left"
@@ -401,11 +438,11 @@ def assemble(name, rows, ports):
         step = column_width + (0.4 if net in SUPPLIES else COLUMN_PITCH - WIRE)
         sign = -1 if side == "left" else 1
         if net.rpartition(".")[2] in SPACED:
-            edges[side] += sign * COLUMN_PITCH
-            step += COLUMN_PITCH
+            edges[side] += sign * 2 * COLUMN_PITCH
+            step += 2 * COLUMN_PITCH
         columns[net] = (edges[side] + sign * column_width / 2, column_width)
         edges[side] += sign * step
-    print(f"quantizer: {len(columns)} columns", flush=True)
+    print(f"quantizer: {len(columns)} columns, {len(columns) - len(shared)} inside", flush=True)
 
     # stack rows and channels from the bottom up
     reach = {net: [] for net in columns}
@@ -446,31 +483,34 @@ def draw_channel(top, pins, y, columns, reach, minimum=0.0):
         if net in columns:
             low, high = min(low, columns[net][0]), max(high, columns[net][0])
         spans[net] = (min(low, x), max(high, x))
-    tracks, assigned = [], {}
+    # Each track is free to the right of where its last net, or a matched net's empty neighbour, ends.
+    free, assigned = [], {}
+
+    def take(count, low, high):
+        for first in range(len(free) + 1):
+            free.extend([-1e9] * (first + count - len(free)))
+            if all(free[first + offset] + TRACK_GAP < low for offset in range(count)):
+                free[first:first + count] = [high] * count
+                return first
+
     for net in sorted(spans, key=lambda net: (spans[net][0], net)):
         if net in assigned:
             continue
         prefix, _, local = net.rpartition(".")
         partner = f"{prefix}.{PAIRS[local]}".lstrip(".") if local in PAIRS else None
         if partner in spans:
-            tracks += [None, net, None, partner, None]
-            assigned[net], assigned[partner] = len(tracks) - 4, len(tracks) - 2
-            continue
-        if local in SPACED:
-            tracks += [None, net, None]
-            assigned[net] = len(tracks) - 2
-            continue
-        for index, last in enumerate(tracks):
-            if last is not None and last.rpartition('.')[2] not in PAIRED | SPACED and spans[last][1] + TRACK_GAP < spans[net][0]:
-                tracks[index] = net
-                assigned[net] = index
-                break
+            first = take(5, min(spans[net][0], spans[partner][0]), max(spans[net][1], spans[partner][1]))
+            assigned[net], assigned[partner] = first + 1, first + 3
+        elif local in SPACED:
+            assigned[net] = take(3, *spans[net]) + 1
         else:
-            tracks.append(net)
-            assigned[net] = len(tracks) - 1
+            assigned[net] = take(1, *spans[net])
+    tracks = free
     crossing = {side for _, _, level, side in pins if level == 2} == {"above", "below"}
     margin = 0.9 if crossing else 0.3
     height = max(minimum, len(tracks) * TRACK_PITCH + margin + 0.3 if tracks else 0.0)
+    if tracks:
+        print(f"quantizer: channel at {y:.1f} um, {len(assigned)} nets on {len(tracks)} tracks", flush=True)
     for net, index in assigned.items():
         track = y + margin + TRACK_PITCH / 2 + index * TRACK_PITCH
         xs = [x for x, other, _, _ in pins if other == net]
@@ -507,19 +547,20 @@ def side_by_side(prefixes, entries):
 # row tables
 BLOCKS = ["quantizer", "coarse_comparator", "sar_dac", "sar_comparator", "sar_logic"]
 
-# A row is its kind, the largest finger width in um, the side its pins face and its devices from left to
-# right. An entry "name/2" draws half of a device, and "dummy name" a copy with every terminal on the supply.
+# A row is its kind, the side its pins face, its devices from left to right, and optionally where the first
+# one starts and the span its body ties cover (um). An entry "name/2" draws half of a device, and
+# "dummy name" the gates of a copy alone.
+# Rows take the height of their tallest device, so devices of like width share a row.
 # The coarse input pairs and reference pairs sit in one common-centroid line between dummies.
 COARSE = [
-    ("nmos", 2.0, "down", ["dummy xinp/2", "xinp/2", "xinn/2", "xrefn/2", "xrefp/2",
-                           "xrefp/2", "xrefn/2", "xinn/2", "xinp/2", "dummy xinp/2"]),
-    ("nmos", 2.0, "up", ["xoutpn", "xswitchl", "xlatnl", "xlatnr", "xswitchr", "xoutnn"]),
-    ("pmos", 2.0, "down", ["xoutpp", "xresdl", "xresal", "xlatpl", "xequal", "xlatpr", "xresar", "xresdr", "xoutnp"]),
+    ("nmos", "down", ["dummy xinp/2", "xinp/2", "xinn/2", "xrefn/2", "xrefp/2",
+                      "xrefp/2", "xrefn/2", "xinn/2", "xinp/2", "dummy xinp/2"]),
+    ("nmos", "up", ["xoutpn", "xswitchl", "xlatnl", "xlatnr", "xswitchr", "xoutnn"]),
+    ("pmos", "down", ["xoutpp", "xresdl", "xresal", "xlatpl", "xequal", "xlatpr", "xresar", "xresdr", "xoutnp"]),
     ("caps", ["xdecp", "xdecn"]),
 ]
 
 COARSE_BLOCKS = ["xcoarse1", "xcoarse2", "xcoarse3"]
-BOTTOM_PLATES = ["c1p", "c1n", "c2p", "c2n", "c3p", "c3n"]
 
 # Bottom plates of the unit array, top row first, topp's half and then topn's. Every group is
 # point-symmetric about the centre of its half, and topn's half mirrors topp's.
@@ -531,49 +572,70 @@ ARRAY = [
     ["bc1p", "bc2p", "bc1p", "bc3p", "bc3n", "bc1n", "bc2n", "bc1n"],
 ]
 
-# The SAR comparator's input fingers alternate in pairs between dummies. Its NMOS devices come first in the
-# row, over the substrate ties of the NMOS row below.
-COMPARATOR_INPUT = [
-    "xrfp", "xrfe", "xrfn", "xmp", "xmn", "xtail",
-    "dummy xinp1", "xinp1", "xinn1", "xinn2", "xinp2", "xinp3", "xinn3", "xinn4", "xinp4", "dummy xinp1",
-]
-COMPARATOR_P = ["xevp1", "xevp2", "xrsp1", "xrsp2", "xpxp", "xpcp", "xlpp", "xeqo", "xeqx", "xlpn", "xpcn", "xpxn",
-                "xiopp", "xionp"]
-COMPARATOR_N = ["xevn1", "xevn2", "xrsn1", "xrsn2", "xlnp", "xlnn", "xiopn", "xionn"]
+# SAR comparator front end under the top-plate islands, the reset switches at its ends. The input
+# devices run ABBA BAAB about the tail, so each side has one device at an end and the same centroid.
+FRONT_START = 0.0
+FRONT = within("xarray", ["xrstp"]) + within("xcomp", [
+    "xmp", "xrfp", "xcfpp", "xcfpn", "xrfe", "dummy xinp1", "xinp1", "xinn1", "xinn2", "xinp2", "xtail",
+    "xinn3", "xinp3", "xinp4", "xinn4", "dummy xinn4", "xcfnn", "xcfnp", "xrfn", "xmn",
+]) + within("xarray", ["xequal", "xrstn"])
 
-LOGIC_P = ["xcvp1", "xcvp2", "xcvp3", "xcvp4", "xcvp5", "xcvp6", "xcvip", "xstopp1", "xstopp2", "xstopp3",
-           "xrunp1", "xrunp2", "xprehigh1b", "xprelow1b", "xsarm2a", "xsarm2b", "xsarm2c", "xsarm2d",
-           "xprehigh2b", "xprelow2b", "xsarm3a", "xsarm3b", "xsarm3c", "xsarm3d", "xprehigh3b", "xprelow3b",
-           "xoc1p", "xoc2p", "xoc3p", "xof2p", "xof1p1", "xof1p2", "xof0p1", "xof0p2"]
-LOGIC_N = ["xcvn1", "xcvn2", "xcvn3", "xcvn4", "xcvn5", "xcvn6", "xcvin", "xstopn1", "xstopn2", "xstopn3",
-           "xrunn1", "xrunn2", "xcaphigh1ba", "xcaphigh1bb", "xcaplow1ba", "xcaplow1bb", "xrarm2",
-           "xcaphigh2ba", "xcaphigh2bb", "xcaphigh2bc", "xcaplow2ba", "xcaplow2bb", "xcaplow2bc", "xrarm3",
-           "xcaphigh3ba", "xcaphigh3bb", "xcaphigh3bc", "xcaplow3ba", "xcaplow3bb", "xcaplow3bc",
-           "xoc1n", "xoc2n", "xoc3n", "xof2n", "xof1n1", "xof1n2", "xof0n1", "xof0n2"]
+# SAR latch, and the logic with its capture stacks and arms apart
+CAPTURE_N = ["xrarm3", "xcaphigh3bc", "xcaphigh3bb", "xcaphigh3ba", "xcaplow3ba", "xcaplow3bb", "xcaplow3bc",
+             "xrarm2", "xcaphigh2bc", "xcaphigh2bb", "xcaphigh2ba", "xcaplow2ba", "xcaplow2bb", "xcaplow2bc",
+             "xcaphigh1bb", "xcaphigh1ba", "xcaplow1ba", "xcaplow1bb"]
+CAPTURE_P = ["xsarm3a", "xsarm3b", "xsarm3c", "xsarm3d", "xprehigh3b", "xprelow3b",
+             "xsarm2a", "xsarm2b", "xsarm2c", "xsarm2d", "xprehigh2b", "xprelow2b", "xprehigh1b", "xprelow1b"]
+COMPARATOR_N = ["xiopx", "xiopn", "xevn1", "xvpn", "xlnp", "xlnn", "xvnn", "xevn2", "xionn", "xionx",
+                "xrsn1", "xrsn2", "xidln"]
+COMPARATOR_P = ["xiopp2", "xiopp1", "xevp1", "xvpp", "xpxp", "xpcp", "xfbp", "xlpp", "xpip", "xeqo",
+                "xeqx", "xpin", "xlpn", "xfbn", "xpcn", "xpxn", "xvnp", "xevp2", "xionp1", "xionp2",
+                "xrsp1", "xrsp2", "xidlp"]
+LOGIC_N = ["xrunn2", "xrunn1", "xstopn1", "xstopn2", "xstopn3", "xcvin", "xcvn1", "xcvn2", "xcvn3", "xcvn4",
+           "xcvn5", "xcvn6", "xof2n", "xof1n1", "xof1n2", "xof0n1", "xof0n2", "xoc1n", "xoc2n", "xoc3n"]
+LOGIC_P = ["xrunp2", "xrunp1", "xstopp1", "xstopp2", "xstopp3", "xcvip", "xcvp1", "xcvp2", "xcvp3", "xcvp4",
+           "xcvp5", "xcvp6", "xof2p", "xof1p1", "xof1p2", "xof0p1", "xof0p2", "xoc1p", "xoc2p", "xoc3p"]
 
-DRIVERS_N = [name for plate in BOTTOM_PLATES for name in (f"xd{plate}nb", f"xd{plate}na", f"xsw{plate}n")] + [
-    "xdf4pna", "xdf4pnb", "xswf4pn", "xdf4nna", "xdf4nnb", "xswf4nn",
-    "xdf2pna", "xdf2pnb", "xswf2pn", "xdf2nna", "xdf2nnb", "xswf2nn", "xswspn", "xswsnn"]
-DRIVERS_P = [name for plate in BOTTOM_PLATES for name in (f"xd{plate}pa", f"xd{plate}pb", f"xsw{plate}p")] + [
-    "xdf4pp", "xswf4pp", "xdf4np", "xswf4np", "xdf2pp", "xswf2pp", "xdf2np", "xswf2np",
-    "xdsp", "xswspp", "xdsn", "xswsnp"]
+# Drivers and switches, the fine groups first next to the flag columns, then the coarse groups
+# of topp's half, the sample clock buffers and topn's half.
+FINE = ["f4p", "f2p", "f4n", "f2n"]
+COARSE_PLATES = (["c1p", "c2p", "c3p", "sp"], ["sn", "c3n", "c2n", "c1n"])
+
+
+def drivers(kind):
+    names = []
+    for plate in FINE + COARSE_PLATES[0] + [None] + COARSE_PLATES[1]:
+        if plate is None:
+            names += [f"xsb1{kind}", f"xsb2{kind}"]
+            continue
+        if kind == "n":
+            stack = [] if plate[0] == "s" else [f"xd{plate}na", f"xd{plate}nb"]
+        else:
+            stack = {"c": [f"xd{plate}pa", f"xd{plate}pb"], "f": [f"xd{plate}p"], "s": [f"xd{plate}"]}[plate[0]]
+        names += within("xarray", stack + [f"xsw{plate}{kind}"])
+    return names
+
 
 QUANTIZER = [
-    # coarse comparators and clock buffers
-    ("nmos", 2.0, "down", side_by_side(COARSE_BLOCKS, COARSE[0][3])),
-    ("nmos", 2.0, "up", side_by_side(COARSE_BLOCKS, COARSE[1][3]) + ["xcb1n", "xcb2n", "xsb1n", "xsb2n"]),
-    ("pmos", 2.0, "down", side_by_side(COARSE_BLOCKS, COARSE[2][3]) + ["xcb1p", "xcb2p", "xsb1p", "xsb2p"]),
+    # coarse comparators and their clock buffer
+    ("nmos", "down", side_by_side(COARSE_BLOCKS, COARSE[0][2])),
+    ("nmos", "up", side_by_side(COARSE_BLOCKS, COARSE[1][2]) + ["xcb1n", "xcb2n"]),
+    ("pmos", "down", side_by_side(COARSE_BLOCKS, COARSE[2][2]) + ["xcb1p", "xcb2p"]),
     ("caps", side_by_side(COARSE_BLOCKS, COARSE[3][1])),
 
-    # SAR comparator and logic
-    ("pmos", 2.0, "up", within("xcomp", COMPARATOR_P) + within("xlogic", LOGIC_P)),
-    ("nmos", 2.0, "down", within("xcomp", COMPARATOR_N) + within("xlogic", LOGIC_N)),
-    ("pmos", 2.5, "up", within("xarray", ["xrstp", "xequal", "xrstn"]) + within("xcomp", COMPARATOR_INPUT)),
+    # SAR logic, latch and front end, each in a channel of its own, the last two under the top-plate islands
+    ("pmos", "up", within("xlogic", CAPTURE_P + LOGIC_P)),
+    ("nmos", "down", within("xlogic", CAPTURE_N + LOGIC_N)),
+    ("pmos", "up", within("xcomp", COMPARATOR_P), 2.0),
+    # The front end's NMOS devices have no ties of their own, so the latch's NMOS ties reach under all
+    # of it: LU.b fails on the reset switches otherwise.
+    ("nmos", "down", within("xcomp", COMPARATOR_N), 10.0, (FRONT_START, FRONT_START + 45.0)),
+    ("pmos", "up", FRONT, FRONT_START),
 
-    # capacitor array, reference decoupling, switches and drivers
+    # capacitor array, reference decoupling, switches, drivers and sample clock buffers
     ("array", ARRAY, within("xarray", ["xdecp", "xdecn"])),
-    ("nmos", 3.0, "down", within("xarray", DRIVERS_N)),
-    ("pmos", 3.0, "down", within("xarray", DRIVERS_P)),
+    ("nmos", "down", drivers("n")),
+    ("pmos", "down", drivers("p")),
 ]
 
 
@@ -590,7 +652,8 @@ def build_rows(plan, devices, library):
     for number, (kind, *settings) in enumerate(plan):
         name = f"quantizer_row{number}_{kind}"
         if kind in ("nmos", "pmos"):
-            rows.append(device_row(name, kind, *settings, devices, library))
+            facing, entries, *place = settings
+            rows.append(device_row(name, kind, facing, entries, devices, library, *place))
         elif kind == "caps":
             rows.append(cap_row(name, *settings, devices, library))
         else:
@@ -608,8 +671,8 @@ def register(plan, devices, library):
     placed = set()
     for kind, *settings in plan:
         if kind in ("nmos", "pmos"):
-            finger, _, entries = settings
-            list(mos_entries(entries, devices, finger, library))
+            entries = settings[1]
+            list(mos_entries(entries, devices, library))
             pcell, _, width, _ = TAPS[kind]
             library.want(pcell, w=f"{TAP_LENGTH:g}u", l=f"{width:g}u")
             placed.update(entry.split()[-1].partition("/")[0] for entry in entries if not entry.startswith("dummy"))

@@ -38,12 +38,4 @@ xoutnp outn ar vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2
 * threshold by +5 to +10 mV alone and by -3 to -5 mV with all three comparators on the ladder.
 xdecp refp vss cap_cmim w=12u l=12u  $ 216 fF
 xdecn refn vss cap_cmim w=12u l=12u  $ 216 fF
-
-* wire loads
-xwil il vss cparasitic c=1f
-xwir ir vss cparasitic c=1f
-xwdl dl vss cparasitic c=2f
-xwdr dr vss cparasitic c=2f
-xwal al vss cparasitic c=2f
-xwar ar vss cparasitic c=2f
 .ends coarse_comparator

@@ -26,11 +26,9 @@ xarray yp yn topp topn vrefp vrefn clks clksq clksb clksb clksq c1p c1n c2p c2n 
 xcomp topn topp run cmpp cmpn vdd vss sar_comparator
 xlogic clksq c1p c1n c2p c2n c3p c3n cmpp cmpn run clksb high1b low1b high2b low2b
 + c1 c2 c3 f2 f1 f0 vdd vss sar_logic
-
-* add wire loads
-xwclkcq clkcq vss cparasitic c=20f
-xwclksb clksb vss cparasitic c=15f
-xwclksq clksq vss cparasitic c=20f
-xwcmpp cmpp vss cparasitic c=3f
-xwcmpn cmpn vss cparasitic c=3f
 .ends quantizer
+
+.include coarse_comparator.spice
+.include sar_dac.spice
+.include sar_comparator.spice
+.include sar_logic.spice

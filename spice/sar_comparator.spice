@@ -74,13 +74,4 @@ xionp1 outn_1 outp vdd vdd sg13_lv_pmos w=12u l=0.13u ad=4.08p as=4.08p pd=24.68
 xionp2 outn op outn_1 vdd sg13_lv_pmos w=12u l=0.13u ad=4.08p as=4.08p pd=24.68u ps=24.68u  $ matches xiopp2
 xionn outn op vss vss sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ matches xiopn
 xionx outn outp vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ matches xiopx
-
-* add wire loads
-xwfp fp vss cparasitic c=2f
-xwfn fn vss cparasitic c=2f
-xwop op vss cparasitic c=2f
-xwon on vss cparasitic c=2f
-xws1 s1 vss cparasitic c=2f
-xwrst rst vss cparasitic c=3f
-xwevc evc vss cparasitic c=3f
 .ends sar_comparator

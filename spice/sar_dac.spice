@@ -131,20 +131,4 @@ xswsnp bsn trkb yn vdd sg13_lv_pmos w=1.5u l=0.2u ad=0.51p as=0.51p pd=3.68u ps=
 * decouple the references
 xdecp vrefp vss cap_cmim w=18u l=18u  $ 0.49 pF, holds VREFP while 20 units switch
 xdecn vrefn vss cap_cmim w=18u l=18u  $ 0.49 pF
-
-* add wire loads
-xwtopp topp vss cparasitic c=6f
-xwtopn topn vss cparasitic c=6f
-xwbc1p bc1p vss cparasitic c=5f
-xwbc1n bc1n vss cparasitic c=5f
-xwbc2p bc2p vss cparasitic c=5f
-xwbc2n bc2n vss cparasitic c=5f
-xwbc3p bc3p vss cparasitic c=5f
-xwbc3n bc3n vss cparasitic c=5f
-xwbf4p bf4p vss cparasitic c=5f
-xwbf4n bf4n vss cparasitic c=5f
-xwbf2p bf2p vss cparasitic c=3f
-xwbf2n bf2n vss cparasitic c=3f
-xwbsp bsp vss cparasitic c=3f
-xwbsn bsn vss cparasitic c=3f
 .ends sar_dac

@@ -95,13 +95,4 @@ xof0p1 f0 high3b vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps
 xof0p2 f0 arm3 vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ reads 1 until the step is armed
 xof0n1 f0 high3b of0_1 vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 2-high stack, widened
 xof0n2 of0_1 arm3 vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 2-high stack, widened
-
-* add wire loads
-xwrun run vss cparasitic c=3f
-xwhigh1b high1b vss cparasitic c=5f
-xwlow1b low1b vss cparasitic c=5f
-xwhigh2b high2b vss cparasitic c=4f
-xwlow2b low2b vss cparasitic c=4f
-xwarm2 arm2 vss cparasitic c=2f
-xwarm3 arm3 vss cparasitic c=2f
 .ends sar_logic
