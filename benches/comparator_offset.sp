@@ -49,8 +49,9 @@ xload6 f0 0 cparasitic c=5f
 
 * The +300 mV comparator drives c3. Each pass strobes it at 10 levels spread evenly over the
 * bracket, and the next pass takes the two levels where c3 changes as its bracket, widened by a
-* quarter of the spacing on each side. y keeps about 0.3 mV of the last level at each strobe,
-* and without the margin that error could push the threshold out of the bracket.
+* quarter of the spacing on each side. y keeps part of the last level at each strobe, and
+* without the margin that error could push the threshold out of the bracket. The first bracket
+* spans the whole redundancy of 150 mV on either side, and three passes narrow it to 1.4 mV.
 .control
 echo "searching the threshold of the +300 mV comparator through the quantizer"
 op
@@ -60,8 +61,8 @@ set pair = "$&pair_value"
 set half = "$&half_value"
 save v(c3)
 
-set low = 0.25
-set high = 0.35
+set low = 0.15
+set high = 0.45
 set pass = 0
 repeat 3
   let k = 0

@@ -163,7 +163,7 @@ xload6 f0 0 cparasitic c=5f
 * A search period that is not done by the SAR reset may lie closer to the threshold than the
 * comparator resolves in time, so a pair is placed around it at once, and the search steps away
 * again from a pair that lands on one side. A pair period that is not done leaves its threshold
-* without a time, and so does a threshold never straddled. The search stops at 155 periods,
+* without a time, and so does a threshold never straddled. The search stops at 100 periods,
 * about 9.5 minutes of CPU, and thresholds still open then leave no figure.
 .control
 let slots = 44
@@ -172,7 +172,7 @@ let near = 0.1m
 let resolution = 0.4m
 let farthest = 36m
 let pairlimit = 4
-let budget = 155
+let budget = 100
 let passes = 20
 set store = $curplot
 let slotthreshold = vector(slots) * 0

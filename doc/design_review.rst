@@ -126,8 +126,9 @@ Second reading
        held to 5 mV and 2 % by project rows. In the CI run at commit d39b41a (schematic) the
        array meets its row (0.73 %) and the comparator misses it (7.46 mV at 3 sigma), which
        stays in ``signoff/pending``.
-     - ``sar_offset`` and ``array_match`` on the schematic. The extracted core comes with the
-       layout.
+     - ``fine_match``, which reads both on the quantizer's top plates, on the extracted core
+       (rows ``sar_offset`` and ``array_f2``, ``array_f1``, ``array_coarse1`` to
+       ``array_coarse3``).
 
 Review of the first cut
 -----------------------
@@ -172,7 +173,8 @@ runs named there.
      - serious
      - A unit near 10 fF with a PMOS input pair, and the LSB scale held to 2 % over the capacitor
        corners with the gate capacitance fixed.
-     - ``array_match`` and ``quantizer_redundancy`` at every corner, then on the extracted core.
+     - ``fine_match`` at tt with mismatch and ``quantizer_redundancy`` at every corner, both on
+       the extracted core.
    * - The timing bench sets y 0.1 mV from the ideal thresholds, but the extracted core has a few
        millivolts of systematic offset, so the last decision is far quicker than a true 0.1 mV
        one.

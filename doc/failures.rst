@@ -374,13 +374,69 @@ An earlier restart or start gave wrong codes at ff_cold
    coarse step had settled, which moved the +150 mV threshold by more than 8 mV and broke
    monotonicity. Both stay as they are.
 
-The SAR comparator's offset is 8.6 mV at 3 sigma (open)
+The SAR comparator's offset is 7.3 mV at 3 sigma (open)
    Three attempts were made on the comparator of the second cut, from a baseline of 8.19 mV
-   (30 samples at tt): input fingers lengthened from 0.3 to 1.2 um gave 5.53 mV, the best, but
-   four times the gate load on the top plates while timing is already missed; a latch of
-   8 um / 0.8 um with a 32 um / 0.4 um preamplifier load gave 10.36 mV; input fingers of
-   20 um / 0.15 um gave 8.31 mV. The present comparator gives 8.62 mV. A preamplifier pair at
-   lower overdrive is the next step. This stays in ``signoff/pending``.
+   (30 samples at tt, the comparator alone with its top plates modelled): input fingers
+   lengthened from 0.3 to 1.2 um gave 5.53 mV, the best, but four times the gate load on the
+   top plates while timing is already missed; a latch of 8 um / 0.8 um with a 32 um / 0.4 um
+   preamplifier load gave 10.36 mV; input fingers of 20 um / 0.15 um gave 8.31 mV. The offset
+   is now read on the quantizer's own top plates where the comparator balances
+   (``fine_match``), and the third cut gives a mean of 0.96 mV and a sigma of 2.12 mV there, so
+   mean + 3 sigma is 7.32 mV. A preamplifier pair at lower overdrive is the next step. This
+   stays in ``signoff/pending``.
+
+Array steps read on the top plates spread more than the units (open)
+   ``fine_match`` reads the top plates 30 ps before each answer of the SAR comparator and sizes
+   each capacitor group from the steps. The f2 and coarse groups come within about 2 %, but the
+   f1 group spreads with a sigma of 2.3 % over 30 samples, far more than two units of 0.4 %
+   each, and its mean moved from +5.8 % at reltol 1e-3 to -2.8 % at 3e-4 and 1e-4 on the second
+   cut. The reading holds either the f1 step still settling at the third decision or the
+   comparator's own kickback, which differs from sample to sample. The cause is not traced,
+   and ``array_f1`` and ``array_coarse1`` stay in ``signoff/pending``.
+
+Drawn core
+----------
+
+Short pads and wire pieces broke the minimum area
+   Via pads of 0.29 um and short column pieces on Metal2 to Metal4 failed the 0.144 um2 rule
+   (M2.d to M4.d). Pads are 0.4 um square and wires at least 0.79 um long.
+
+NMOS devices in a PMOS row were too far from a substrate tie
+   The comparator's NMOS devices sat in its PMOS input row more than 20 um from any ptap (LU.b).
+   They moved to the row's end above the NMOS row's ties, and the latch row's ties now run under
+   the whole front end.
+
+Interleaved array columns coupled the top plates
+   With topp's and topn's units in alternate columns the two TopMetal1 strips stood 1.68 um
+   apart, which gave 28 fF between the top plates and 67 fF on each. Each side's units now form
+   one half under one merged plate, with a column of dummies between the halves, and the two
+   plates couple by about 6 fF.
+
+Stubs from both sides of a channel overlapped
+   Where Metal2 stubs came into a channel from a row on each side, they could meet. The lower
+   row's stubs change to Metal4 at the channel's edge. The first version left out that Via3,
+   and LVS found the opens.
+
+ntap and ptap pieces failed their implant rules
+   ntap1 draws nBuLay, so it is drawn 1 um wide (NBL.a) in pieces 0.3 um apart so that the
+   nBuLay merges, and ptap1 pieces stand 0.5 um apart (pSD.b).
+
+Fingered devices made the extracted core three times slower
+   The first drawing split wide devices into fingers, and Magic extracts each gate stripe as a
+   device, so the extracted core had 611 transistors against 238 in the schematic and the timing
+   bench took 24 minutes of CPU at tt against about 5. Every device is now drawn with exactly
+   its ng stripes (304 extracted transistors, the schematic's sum of ng), and shorted dummies
+   are drawn as poly alone, which Magic had extracted as 8 more transistors. ``fine_match`` then
+   took 72 s of CPU on the extracted core against 65 s on the schematic under the same load.
+
+The wiring loaded the SAR's nets ten times the estimate
+   The schematic's wire loads were 2 to 20 fF a net, and the drawn core has 34 fF on each top
+   plate, 25 to 40 fF on the comparator's internal nodes, 40 fF on its outputs, about 40 fF on
+   the flags and 56 to 78 fF on the clock nets, after the rows were regrouped and the tracks
+   spaced. On the first drawing the extracted SAR finished in 4.05 to 4.55 ns at tt. On the
+   second the timing bench's periods at tt finished by 3.63 ns, but the extracted thresholds lie
+   18 to 25 mV above ideal, against -15 to +11 mV on the schematic, and the cause has not been
+   found. Each top plate carries about 11 fF inside the array and 8 fF inside the input devices.
 
 Second cut: whole modulator
 ---------------------------
@@ -393,4 +449,7 @@ The modulator still takes 34 to 42 minutes a corner (open)
    The smaller SAR logic and registers cut the cost of an iteration by about 17 %, but the
    switching still forces a step near 17 ps, and the whole run at four corners took 34 to 42
    minutes a corner on one core each. The reset input replaces the 16 start-up periods with 4.
-   The 30-minute aim stays in ``signoff/pending``.
+   With the third cut and the extracted core (304 transistors and about 1,800 wiring
+   capacitors in the quantizer) a 100 ns slice at tt took 208 s of CPU on a loaded machine, and
+   in the whole CI run each corner took 48 to 57 minutes of wall time beside the quantizer
+   benches, so that run took 63 minutes. The 30-minute aim stays in ``signoff/pending``.

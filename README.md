@@ -28,66 +28,78 @@ the direct path that compensates that delay.
 
 ## Results
 
-Every figure below comes from the schematic, because no layout is drawn yet. They come from one
-`make test` run of the second-cut sources (the circuits and benches of commit 2ba751b), which
-runs `signoff run` on both configurations. The crossings column comes from one `make crossings`
-run of the same sources (`doc/crossings.rst`). Limits are the specification's, and rows marked
-"project" are the project's own.
+The PSQ quantizer core is drawn (`layout/quantizer.py`, `make layout`), passes DRC and LVS, and
+every bench that uses the quantizer, the whole modulator too, simulates its extracted netlist
+(capacitance only). The loop filter, the DAC and their benches are schematic. Every figure below
+comes from one `.ci/run` of commit a83b3be in a clean clone (`make test`, which runs
+`signoff run` on both configurations), except where a row names another run. Limits are the
+specification's, and rows marked "project" are the project's own.
 
-| Row | Limit | Figure (worst corner) | Met |
-|---|---|---|---|
-| Whole modulator at tt, longest end-code run | 3 periods | 0 | yes |
-| Whole modulator at every corner, longest end-code run | 3 periods | 0 at every corner | yes |
-| Power at tt (supply, references, bias) | 10 mW | 8.69 mW | yes |
-| First OTA UGBW with its integrator | 320 MHz | 739 MHz (ss_hot) | yes |
-| First OTA UGBW, stretch | 480 MHz | 739 MHz (ss_hot) | yes |
-| First integrator loop phase margin | 55 deg | 58.2 deg (ff_cold) | yes |
-| Second integrator loop phase margin | 55 deg | 57.8 deg (ff_cold) | yes |
-| OTA1 and OTA2 common-mode loop margins | 45 deg | 54.2 and 53.7 deg (ss_cold) | yes |
-| Coarse comparator offset, 30 samples | 75 mV (3 sigma) | 22.6 mV | yes |
-| DAC unit error, 30 samples | 0.3 % (sigma) | 0.105 % | yes |
-| Quantizer ready after the coarse strobe | 4.2 ns | no figure: the search straddles few thresholds at 0.1 mV; periods near thresholds finish by 3.69 ns at tt and 2.99 ns at ff_cold, and by 4.95 ns at ss_hot and ss_cold | no |
-| Redundancy, wrong codes in 22 periods | 0 | 3 (ss_cold), 1 (ss_hot), 0 (tt, ff_cold) | no |
-| Direct step in by the coarse strobe (project) | 80 % | 92.0 % (ss_hot) | yes |
-| DAC update after CLKD (project) | 0.2 ns | 0.172 ns (ss_cold), 0.146 ns at tt | yes |
-| Coarse threshold shift, pair 10 mV off VCMQ (project) | 20 mV | 14.9 mV (ss_cold) | yes |
-| SAR comparator offset, 30 samples (project) | 5 mV (3 sigma) | 8.62 mV | no |
-| SAR array step error, 30 samples (project) | 2 % | 0.73 % | yes |
-| Coarse-to-fine drift of y (project) | 150 mV | 114.6 mV (ff_cold), 40.3 (tt), 82.9 (ss_hot), 48.4 (ss_cold) | yes |
-| Redundancy budget: drift, coarse offset, its common-mode shift and 15 mV (project goal) | 150 mV | 167.1 mV | no |
-| Model SNDR, model agreement, output logic | | not built yet | no |
+| Row | Limit | Figure (worst corner) | Source | Met |
+|---|---|---|---|---|
+| Whole modulator at tt, longest end-code run | 3 periods | 0 | extracted core | yes |
+| Whole modulator at every corner, longest end-code run | 3 periods | 0 at every corner | extracted core | yes |
+| Power at tt (supply, references, bias) | 10 mW | 9.10 mW | extracted core | yes |
+| First OTA UGBW with its integrator | 320 MHz | 728 MHz (ss_hot) | schematic | yes |
+| First OTA UGBW, stretch | 480 MHz | 728 MHz (ss_hot) | schematic | yes |
+| First integrator loop phase margin | 55 deg | 57.1 deg (ff_cold) | schematic | yes |
+| Second integrator loop phase margin | 55 deg | 57.6 deg (ff_cold) | schematic | yes |
+| OTA1 and OTA2 common-mode loop margins | 45 deg | 56.8 and 53.7 deg (ss_cold) | schematic | yes |
+| DAC unit error, 30 samples | 0.3 % (sigma) | 0.107 % | schematic | yes |
+| Coarse comparator offset, 30 samples | 75 mV (3 sigma) | no figure in that run; -64.5 mV without mismatch at tt in a later run of the widened search | extracted core | no |
+| Quantizer ready after the coarse strobe | 4.2 ns | no figure: the search stops at its budget with most thresholds open; slowest periods 3.63 ns (tt), 4.96 ns (ss_hot, ss_cold), 2.95 ns (ff_cold) | extracted core | no |
+| Redundancy, wrong codes in 22 periods | 0 | 3 (ff_cold), 0 at tt, ss_hot and ss_cold | extracted core | no |
+| Direct step in by the coarse strobe (project) | 80 % | 87.3 % (ss_hot) | schematic | yes |
+| DAC update after CLKD (project) | 0.2 ns | 0.172 ns (ss_cold), 0.146 ns at tt | schematic | yes |
+| Coarse threshold shift, pair 10 mV off VCMQ (project) | 20 mV | 14.9 mV (ss_cold) | comparator schematic alone | yes |
+| SAR comparator offset, 30 samples (project) | 5 mV (mean and 3 sigma) | -11.3 to 9.0 mV | extracted core | no |
+| Array group sizes, 30 samples (project, five rows) | 2 % (mean and 3 sigma) | f2 -1.4 to 0.6 %; f1 -9.1 to 10.7 %; coarse groups -3.0 to 2.4 % | extracted core | f2 only |
+| Coarse-to-fine drift of y (project) | 150 mV | 109.0 mV (ff_cold), 42.4 (tt), 59.9 (ss_hot), 35.1 (ss_cold) | extracted core | yes |
+| Redundancy budget (project goal) | 150 mV | no figure, the coarse offset has none | | no |
+| Drawn core: DRC errors, LVS | 0, match | 0, match (36,460 um2) | layout | yes |
+| Model SNDR, model agreement, output logic | | not built yet | | no |
 
-The 256-period SNDR is 63.0 dB at tt, 55.3 dB at ss_hot, 58.0 dB at ss_cold and 74.0 dB at
-ff_cold. It is a reported figure with only a few noise bins, not a row, and at the slow corners
-it is low because the SAR's last decision misses CLKD. Power is judged at tt alone, and the same
-run drew 11.6 mW at ff_cold. Each modulator corner took 34 to 42 minutes on one core. Rows that
-are not met stand in `signoff/pending` with their reasons.
+The 256-period SNDR of the same run is 71.0 dB at tt, 68.0 dB at ss_hot, 61.8 dB at ss_cold
+and 68.1 dB at ff_cold. It is a reported figure with only a few noise bins, not a row. Power is
+judged at tt alone, and the same run drew 12.1 mW at ff_cold. Each modulator corner took 48 to
+57 minutes on one core in that run, and the run took 63 minutes. Rows that are not met stand in
+`signoff/pending` with their reasons, and `doc/failures.rst` gives the causes found so far.
 
 ![Codes and spectrum at tt](doc/spectrum.png)
 
-The plot shows the tt modulator run of the same `make test` run, on the schematic, drawn by
+The plot shows the tt modulator run of the same CI run (extracted core), drawn by
 `scripts/plot_spectrum.py`.
+
+![PSQ quantizer core](doc/quantizer_layout.png)
+
+The layout picture is rendered from `build/gds/quantizer.gds` by `make layout-picture`
+(`layout/snapshot.py`). The core is 134.9 um by 273.2 um: coarse comparators at the bottom,
+then the SAR logic, the SAR comparator's latch and front end under the two top-plate islands,
+the common-centroid capacitor array inside its ring of dummies with the reference decoupling
+beside it, and the capacitor drivers on top.
 
 ## Quick start
 
-You need ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`), Python 3
-with `venv`, GNU make and `signoff`, the project's sign-off tool. Both commands below make the
+You need ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`), KLayout,
+Magic and netgen, Python 3 with `venv`, GNU make and `signoff`, the project's sign-off tool. Both commands below make the
 Python environment in `.venv` first.
 
 | Command | What it does |
 |---|---|
-| `make modulator` | Runs the whole modulator on transistors at the typical corner (256 periods, -3 dBFS tone) and writes its code sequence and spectrum to `doc/spectrum.png` |
-| `make test` | Runs the unit tests of the measurement code, then `signoff run` on `signoff/hemiq.toml` and `signoff/quantizer.toml` side by side, over every bench, corner and mismatch sample. This is what `.ci/run` runs. |
+| `make modulator` | Draws the quantizer core, then runs the whole modulator on transistors at the typical corner (256 periods, -3 dBFS tone) with the extracted core and writes its code sequence and spectrum to `doc/spectrum.png` |
+| `make test` | Runs the unit tests of the measurement code, draws the core, then runs `signoff run` on `signoff/hemiq.toml` and `signoff/quantizer.toml` side by side, over every bench, corner and mismatch sample. This is what `.ci/run` runs. |
 
 The last line of `signoff run` is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed is listed in `signoff/pending`, which CI prints. A row that is
 not met yet, and every part of the specification that is not built yet, stands there with its
 reason.
 
-Other targets: `make tables` regenerates the gm/ID tables in `tables/` from the kit's models,
-`make loop` reprints the loop design, `make unit` runs the unit tests alone, and
-`make crossings` runs each block's shortest bench at the crossings of the supply, temperature
-and process ranges (`crossings/crossings.toml`), outside CI.
+Other targets: `make layout` draws the quantizer core into `build/gds/quantizer.gds` with the
+kit's PCells, `make layout-picture` renders `doc/quantizer_layout.png`, `make tables`
+regenerates the gm/ID tables in `tables/` from the kit's models, `make loop` reprints the loop
+design, `make unit` runs the unit tests alone, and `make crossings` runs each block's shortest
+bench at the crossings of the supply, temperature and process ranges
+(`crossings/crossings.toml`), outside CI.
 
 ## Operation
 
@@ -167,6 +179,7 @@ The coarse comparators are dynamic and need no bias, so the plan's IBCMP input i
 | `benches/` | ngspice testbenches, the bench sources, the modulator's figure script and the generator of the redundancy bench |
 | `hemiq/` | Measurement code: code merge, end-code runs, power, spectrum, SNDR and sinc2 decimation |
 | `scripts/` | gm/ID table generator, loop design and the spectrum plot |
+| `layout/` | The gdstk script that draws the quantizer core, its PCell step and the picture script |
 | `tables/` | Generated gm/ID tables (do not edit) |
 | `signoff/` | The sign-off configurations (whole modulator, and the quantizer core alone), the specification's locked limits and the pending list |
 | `crossings/` | The configuration of the once-only run at the crossings of the ranges |
