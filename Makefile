@@ -50,10 +50,11 @@ crossings: layout
 		ota2_cmfb loop_step coarse_cm quantizer_timing dac_step --corner $(CROSSINGS) 2>&1 | tee build/crossings.log
 
 # Run both configurations side by side
-# The modulator's four corners set the time, and signoff starts the rows in the order of the
-# locked limits, where the quantizer's long benches come first. Four slots more than the cores
-# start the modulator at once, and the quantizer's own runs yield to it.
-test: unit layout
+# The modulator's four corners set the time. signoff starts the rows in the order of the locked
+# limits, where the quantizer's benches and mismatch samples come first, so four slots more than
+# the cores let the modulator start early, and the quantizer's own runs yield to it. The layout
+# is drawn once here, as a prerequisite of both configurations.
+test: unit
 	mkdir -p build
 	$(MAKE) --no-print-directory -j 2 signoff-hemiq signoff-quantizer
 

@@ -438,6 +438,23 @@ The wiring loaded the SAR's nets ten times the estimate
    18 to 25 mV above ideal, against -15 to +11 mV on the schematic, and the cause has not been
    found. Each top plate carries about 11 fF inside the array and 8 fF inside the input devices.
 
+The drawn coarse comparator has -64.5 mV of offset (open)
+   On the extracted core the +300 mV comparator trips at 235.3 mV at tt without mismatch,
+   against -6.9 mV of offset on the schematic, so its 30-sample bound is -79.5 to -44.6 mV and
+   the old search bracket of 50 mV no longer held its threshold (now 150 mV on either side).
+   With the wiring capacitors of the comparator's own nodes removed from the extracted netlist it
+   gives -4 mV, and with those of the latch nodes al and ar alone removed -1.5 mV: the latch
+   nodes see unequal wiring, mostly from the coarse clock (1.7 against 1.0 fF) and from each
+   device's gate contact, which sits at its left end in both halves of a pair. Drawing the
+   right half of each matched row mirrored gave -36.7 mV in one trial, but moved the f1 group's
+   reading to -12 %, and it is not in the sources. This stays in ``signoff/pending``.
+
+The redundancy goal added the coarse offset with its sign
+   ``redundancy_used_mv`` sums the drift, the coarse offset, its common-mode shift and 15 mV.
+   With the offset bound at -79.5 mV the sum came to 59.4 mV and the goal passed, while with its
+   magnitude it is 218.4 mV against 150. The goal needs the magnitude, and the case stands in
+   ``signoff/pending`` as ``redundancy_goal_sign`` until it has it.
+
 Second cut: whole modulator
 ---------------------------
 
