@@ -452,8 +452,9 @@ The drawn coarse comparator has -64.5 mV of offset (open)
 The redundancy goal added the coarse offset with its sign
    ``redundancy_used_mv`` sums the drift, the coarse offset, its common-mode shift and 15 mV.
    With the offset bound at -79.5 mV the sum came to 59.4 mV and the goal passed, while with its
-   magnitude it is 218.4 mV against 150. The goal needs the magnitude, and the case stands in
-   ``signoff/pending`` as ``redundancy_goal_sign`` until it has it.
+   magnitude it is 218.4 mV against 150. The goal now takes the magnitudes of the offset and of
+   the common-mode shift, and stays in ``signoff/pending`` until the drawn coarse comparator's
+   offset comes down.
 
 Second cut: whole modulator
 ---------------------------
