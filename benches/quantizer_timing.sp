@@ -14,102 +14,8 @@ rpair2n vmid vc2n 1m
 rpair3p vhigh vc3p 1m
 rpair3n vlow vc3n 1m
 
-* y of each period, set by the search below
-.param level0=0 level1=0 level2=0 level3=0 level4=0 level5=0 level6=0 level7=0 level8=0 level9=0 level10=0
-.param level11=0 level12=0 level13=0 level14=0 level15=0 level16=0 level17=0 level18=0 level19=0 level20=0 level21=0
-.param level22=0 level23=0 level24=0 level25=0 level26=0 level27=0 level28=0 level29=0 level30=0 level31=0 level32=0
-.param level33=0 level34=0 level35=0 level36=0 level37=0 level38=0 level39=0 level40=0 level41=0 level42=0 level43=0
-vy ydiff 0 pwl(
-+ 0.0000n {level0}
-+ 4.5000n {level0}
-+ 6.0000n {level1}
-+ 10.7500n {level1}
-+ 12.2500n {level2}
-+ 17.0000n {level2}
-+ 18.5000n {level3}
-+ 23.2500n {level3}
-+ 24.7500n {level4}
-+ 29.5000n {level4}
-+ 31.0000n {level5}
-+ 35.7500n {level5}
-+ 37.2500n {level6}
-+ 42.0000n {level6}
-+ 43.5000n {level7}
-+ 48.2500n {level7}
-+ 49.7500n {level8}
-+ 54.5000n {level8}
-+ 56.0000n {level9}
-+ 60.7500n {level9}
-+ 62.2500n {level10}
-+ 67.0000n {level10}
-+ 68.5000n {level11}
-+ 73.2500n {level11}
-+ 74.7500n {level12}
-+ 79.5000n {level12}
-+ 81.0000n {level13}
-+ 85.7500n {level13}
-+ 87.2500n {level14}
-+ 92.0000n {level14}
-+ 93.5000n {level15}
-+ 98.2500n {level15}
-+ 99.7500n {level16}
-+ 104.5000n {level16}
-+ 106.0000n {level17}
-+ 110.7500n {level17}
-+ 112.2500n {level18}
-+ 117.0000n {level18}
-+ 118.5000n {level19}
-+ 123.2500n {level19}
-+ 124.7500n {level20}
-+ 129.5000n {level20}
-+ 131.0000n {level21}
-+ 135.7500n {level21}
-+ 137.2500n {level22}
-+ 142.0000n {level22}
-+ 143.5000n {level23}
-+ 148.2500n {level23}
-+ 149.7500n {level24}
-+ 154.5000n {level24}
-+ 156.0000n {level25}
-+ 160.7500n {level25}
-+ 162.2500n {level26}
-+ 167.0000n {level26}
-+ 168.5000n {level27}
-+ 173.2500n {level27}
-+ 174.7500n {level28}
-+ 179.5000n {level28}
-+ 181.0000n {level29}
-+ 185.7500n {level29}
-+ 187.2500n {level30}
-+ 192.0000n {level30}
-+ 193.5000n {level31}
-+ 198.2500n {level31}
-+ 199.7500n {level32}
-+ 204.5000n {level32}
-+ 206.0000n {level33}
-+ 210.7500n {level33}
-+ 212.2500n {level34}
-+ 217.0000n {level34}
-+ 218.5000n {level35}
-+ 223.2500n {level35}
-+ 224.7500n {level36}
-+ 229.5000n {level36}
-+ 231.0000n {level37}
-+ 235.7500n {level37}
-+ 237.2500n {level38}
-+ 242.0000n {level38}
-+ 243.5000n {level39}
-+ 248.2500n {level39}
-+ 249.7500n {level40}
-+ 254.5000n {level40}
-+ 256.0000n {level41}
-+ 260.7500n {level41}
-+ 262.2500n {level42}
-+ 267.0000n {level42}
-+ 268.5000n {level43}
-+ 273.2500n {level43}
-+ 275.0000n {level43}
-+ )
+* y of each period, set by the search below while the array tracks
+vy ydiff 0 dc 0
 
 * differential y around VCMQ
 eyp ysp 0 value={v(vcmq) + v(ydiff)/2}
@@ -147,322 +53,304 @@ xload6 f0 0 cparasitic c=5f
 * a period at tt, against 5.7 s with Gear and 3.5 s at 1e-3.
 .options klu reltol=3e-4 method=trap
 
-* Every threshold is searched alone, and only thresholds still open are simulated again. Each
-* of the 19 code changes is a decision of the fine SAR, because the coarse decision only picks
-* which fine threshold applies, so the SAR comparator's offset, charge injection and the LSB
-* scale place it, a few mV from ideal, while a coarse comparator's offset of tens of mV does not
-* move it. The first period sits on the ideal threshold, and the next ones step away by 3, 12
-* and 36 mV towards the side that the code points to, until the code changes. Nothing is
-* searched beyond 36 mV, because the next ideal threshold is 75 mV away. Bisection then halves
-* the bracket each pass down to 0.4 mV, and pairs of periods 0.1 mV on either side of its centre
-* follow. A pair that lands on one side moves the bracket and the next pair, up to four pairs,
-* because the periods before a pair differ from those before the bisection periods. Near a coarse
-* threshold the code can change more than once, so a pair whose codes differ in either order is
-* a threshold that the quantizer really has.
-*
-* A search period that is not done by the SAR reset may lie closer to the threshold than the
-* comparator resolves in time, so a pair is placed around it at once, and the search steps away
-* again from a pair that lands on one side. A pair period that is not done leaves its threshold
-* without a time, and so does a threshold never straddled. The search stops at 100 periods,
-* about 9.5 minutes of CPU, and thresholds still open then leave no figure.
+* The thresholds are searched one after another in one run, and the simulation stops at the end
+* of every period so that the search sets the next level with alter while the array tracks.
+* Each of the 19 code changes is a decision of the fine SAR, because the coarse decision only
+* picks which fine threshold applies. The drawn core's wiring moves them by up to tens of mV,
+* alike for thresholds four apart, so a threshold starts from the place found four thresholds
+* before (or the one before, at the low end). The first period sits on that guess, and the
+* search steps away from it by 1, 2, 4 mV and so on, doubling, until the code changes, and
+* bisection then halves the bracket. A threshold is timed once two
+* periods no more than 0.2 mV apart straddle it, so one of them lies within 0.1 mV of it, and
+* its time is the slower of the two. A period that is not done by the SAR reset lies closer to
+* the threshold than the comparator resolves in time, so a pair goes around it at once, and a
+* pair around it that lands on one side moves by its width, up to four times. A threshold whose
+* straddling periods are not done by the SAR reset has no time. The search stops at 200
+* periods, and thresholds still open then leave no figure.
 .control
-let slots = 44
 let thresholds = 19
 let near = 0.1m
-let resolution = 0.4m
+let resolution = 0.2m + 1u
+let first_step = 1m
 let farthest = 36m
 let pairlimit = 4
-let budget = 100
-let passes = 20
+let budget = 200
 set store = $curplot
-let slotthreshold = vector(slots) * 0
-let slotlevel = vector(slots) * 0
-let slotkind = vector(slots) * 0
-let lower = vector(thresholds) * 0
-let upper = vector(thresholds) * 0
-let lowerside = vector(thresholds) * 0
-let verified = vector(thresholds) * 0
-let probe = vector(thresholds) * 0
-let anchor = vector(thresholds) * 0
-let step = vector(thresholds) * 0
-let lastside = vector(thresholds) * 0
-let direction = vector(thresholds) * 0
-let stage = vector(thresholds) * 0
-let pairs = vector(thresholds) * 0
+let position = vector(thresholds) * 0
 let ready = vector(thresholds) * 0
-let pending = vector(thresholds) * 0 + 1
+let status = vector(thresholds) * 0
 let failed = 0
-let spent = 0
-let passcount = 0
 save v(vdd) v(c1) v(c2) v(c3) v(f2) v(f1) v(f0) v(xquantizer.xlogic_stop)
 
-* Stages: 0 the period on the ideal threshold, 1 stepping away, 2 bisection, 3 pairs.
-* Slot kinds: 0 a search period, 1 and 2 the low and high periods of a pair.
-let pass = 0
-while pass < passes
+* search state of the threshold in hand
+* Phases: 0 the guess, 1 stepping away, 2 bisection, 3 and 4 the low and high periods of a pair
+* around an unresolved period. Bracket ends keep their side, time and whether they were done.
+let j = 0
+let phase = 0
+let centre = 0
+let moves = 0
+let lower = 0
+let upper = 0
+let lowerside = 0
+let lowertime = 0
+let uppertime = 0
+let lowerdone = 0
+let upperdone = 0
+let anchor = 0
+let anchorside = 0
+let anchortime = 0
+let anchordone = 0
+let direction = 0
+let step = 0
+let firsttime = 0
+let firstside = 0
+let firstdone = 0
+let level = -9 * 0.075
 
-  * lay out the periods of this pass
-  let pend = {$store}.pending
-  let stages = {$store}.stage
-  let probes = {$store}.probe
-  let used = 0
-  let j = 0
-  while j < thresholds
-    let ideal = (j - 9) * 0.075
-    if pend[j] eq 1
-      if stages[j] < 2.5
-        let {$store}.slotthreshold[used] = j
-        let {$store}.slotlevel[used] = ideal + probes[j]
-        let {$store}.slotkind[used] = 0
-        let used = used + 1
-      else
-        let {$store}.slotthreshold[used] = j
-        let {$store}.slotlevel[used] = ideal + probes[j] - near
-        let {$store}.slotkind[used] = 1
-        let {$store}.slotthreshold[used + 1] = j
-        let {$store}.slotlevel[used + 1] = ideal + probes[j] + near
-        let {$store}.slotkind[used + 1] = 2
-        let used = used + 2
-      end
-    end
-    let j = j + 1
-  end
-  if used eq 0
-    break
-  end
-  if spent + used > budget
-    echo "search stopped at $&spent periods, $&used more would pass the budget of $&budget"
-    break
-  end
-  let spent = spent + used
-  let levels = {$store}.slotlevel
-  let k = 0
-  while k < slots
-    let value = levels[k]
-    if k ge used
-      let value = levels[used - 1]
-    end
-    alterparam level$&k = $&value
-    let k = k + 1
-  end
-  reset
-  let finish = used * 6.25e-9
-  echo "pass $&pass: $&used periods"
-  tran 50p $&finish
-  let passcount = pass + 1
+alter vy dc = $&level
+let tstop = (budget * 6.25 + 0.5) * 1e-9
+stop when time > 5.49n
+tran 50p $&tstop
+set period = 0
+while $period < $&budget
+  let k = $period
+  let begin = k * 6.25e-9 + 0.5e-9
 
-  * read each period's finishing time and code up to the SAR reset at 5.0 ns
+  * read the period's code and finishing time up to the SAR reset at 5.0 ns
   let supply = v(vdd)[0]
   let half = supply / 2
   let idx = vector(length(time))
-  let threshold = {$store}.slotthreshold
-  let levels = {$store}.slotlevel
-  let kinds = {$store}.slotkind
-  let times = vector(used) * 0
-  let sides = vector(used) * 0
-  let dones = vector(used) * 0
-  let k = 0
-  while k < used
-    let begin = k * 6.25e-9 + 0.5e-9
-    let tend = begin + 4.98e-9
-    let jend = vecmax(idx * (time le tend))
-    let window = (time gt (begin + 0.1e-9)) * (time lt tend)
-    let settled = 0
-    foreach node c1 c2 c3 f2 f1 f0 xquantizer.xlogic_stop
-      let wave = v($node)
-      let wrongside = ((wave - half) * (wave[jend] - half)) lt 0
-      let i = vecmax(idx * window * wrongside)
-      if i > 0
-        let crossing = time[i] + (half - wave[i]) / (wave[i + 1] - wave[i]) * (time[i + 1] - time[i])
-        let settled = max(settled, crossing - begin)
-      end
+  let tend = begin + 4.98e-9
+  let jend = vecmax(idx * (time le tend))
+  let window = (time gt (begin + 0.1e-9)) * (time lt tend)
+  let settled = 0
+  foreach node c1 c2 c3 f2 f1 f0 xquantizer.xlogic_stop
+    let wave = v($node)
+    let wrongside = ((wave - half) * (wave[jend] - half)) lt 0
+    let i = vecmax(idx * window * wrongside)
+    if i > 0
+      let crossing = time[i] + (half - wave[i]) / (wave[i + 1] - wave[i]) * (time[i + 1] - time[i])
+      let settled = max(settled, crossing - begin)
     end
-    let code = 4 * ((v(c1)[jend] gt half) + (v(c2)[jend] gt half) + (v(c3)[jend] gt half))
-    let code = code + 4 * (v(f2)[jend] gt half) + 2 * (v(f1)[jend] gt half) + (v(f0)[jend] gt half)
-    let j = threshold[k]
-    let boundary = j + 1
-    let done = v(xquantizer.xlogic_stop)[jend] gt half
-    let sns = settled * 1e9
-    let ymv = levels[k] * 1000
-    echo "pass $&pass period $&k: y $&ymv mV, code $&code, settled $&sns ns"
-    if done < 0.5
-      echo "period $&k: not done by the SAR reset"
+  end
+  let code = 4 * ((v(c1)[jend] gt half) + (v(c2)[jend] gt half) + (v(c3)[jend] gt half))
+  let code = code + 4 * (v(f2)[jend] gt half) + 2 * (v(f1)[jend] gt half) + (v(f0)[jend] gt half)
+  let done = v(xquantizer.xlogic_stop)[jend] gt half
+  let boundary = j + 1
+  let side = code ge boundary
+  let offset = level - (j - 9) * 0.075
+  let omv = offset * 1000
+  let sns = settled * 1e9
+  echo "period $period: threshold $&j, y $&omv mV from ideal, code $&code, settled $&sns ns"
+  if done < 0.5
+    echo "period $period: not done by the SAR reset"
+  else
+    if abs(code - boundary + 0.5) > 1
+      echo "period $period: code $&code is not next to threshold $&j"
+      let failed = failed + 1
+    end
+  end
+  let finished = 0
+  let timed = 0
+
+  * search period not done, pair around it
+  if (phase < 2.5) * (done < 0.5)
+    echo "threshold $&j: unresolved at $&omv mV from ideal, a pair goes around it"
+    let centre = offset
+    let moves = 1
+    let phase = 3
+  else
+
+    * the guess
+    if phase eq 0
+      let direction = 1 - 2 * side
+      let anchor = offset
+      let anchorside = side
+      let anchortime = settled
+      let anchordone = done
+      let step = first_step
+      let centre = offset + direction * step
+      let phase = 1
     else
-      if abs(code - boundary + 0.5) > 1
-        echo "period $&k: code $&code is not next to threshold $&boundary"
-        let failed = failed + 1
-      end
-    end
-    let times[k] = settled
-    let sides[k] = code ge boundary
-    let dones[k] = done
-    let k = k + 1
-  end
 
-  * move each threshold's search on from its periods
-  let k = 0
-  while k < used
-    let j = threshold[k]
-    let kind = kinds[k]
-    let offset = levels[k] - (j - 9) * 0.075
-    let omv = offset * 1000
-    let pend = {$store}.pending
-    let stages = {$store}.stage
-    let lowers = {$store}.lower
-    let uppers = {$store}.upper
-    let lowersides = {$store}.lowerside
-    let verifieds = {$store}.verified
-    let anchors = {$store}.anchor
-    let steps = {$store}.step
-    let lastsides = {$store}.lastside
-    let directions = {$store}.direction
-    let pairsdone = {$store}.pairs
-
-    * search period not done, pair around it
-    if (pend[j] eq 1) * (kind eq 0) * (dones[k] < 0.5)
-      echo "threshold $&j: unresolved at $&omv mV from ideal, the pair goes around it"
-      let {$store}.stage[j] = 3
-      let {$store}.lower[j] = offset - 2 * near
-      let {$store}.upper[j] = offset + 2 * near
-      let {$store}.lowerside[j] = 0
-      let {$store}.verified[j] = 0
-    end
-
-    * period on the ideal threshold
-    if (pend[j] eq 1) * (kind eq 0) * (dones[k] > 0.5) * (stages[j] eq 0)
-      let {$store}.lastside[j] = sides[k]
-      let {$store}.direction[j] = 1 - 2 * sides[k]
-      let {$store}.anchor[j] = 0
-      let {$store}.step[j] = 9m
-      let {$store}.probe[j] = 3m * (1 - 2 * sides[k])
-      let {$store}.stage[j] = 1
-    end
-
-    * stepping away until the code changes
-    if (pend[j] eq 1) * (kind eq 0) * (dones[k] > 0.5) * (stages[j] eq 1)
-      if sides[k] eq lastsides[j]
-        if abs(offset) > farthest - 1u
-          echo "threshold $&j: not straddled within 36 mV of the ideal threshold"
-          let failed = failed + 1
-          let {$store}.pending[j] = 2
-        else
-          let next = offset + directions[j] * steps[j]
-          if abs(next) > farthest
-            let next = farthest * directions[j]
-          end
-          let {$store}.anchor[j] = offset
-          let {$store}.step[j] = steps[j] * 3
-          let {$store}.probe[j] = next
-        end
-      else
-        let {$store}.lower[j] = min(offset, anchors[j])
-        let {$store}.upper[j] = max(offset, anchors[j])
-        let {$store}.lowerside[j] = sides[k]
-        if directions[j] > 0
-          let {$store}.lowerside[j] = lastsides[j]
-        end
-        let {$store}.verified[j] = 1
-        let {$store}.stage[j] = 2
-      end
-    end
-
-    * bisection period
-    if (pend[j] eq 1) * (kind eq 0) * (dones[k] > 0.5) * (stages[j] eq 2)
-      if sides[k] eq lowersides[j]
-        let {$store}.lower[j] = offset
-      else
-        let {$store}.upper[j] = offset
-      end
-    end
-
-    * pair, both periods in
-    if (pend[j] eq 1) * (kind eq 2)
-      if dones[k - 1] * dones[k] < 0.5
-        let cmv = floor((omv - 0.1) * 1e4 + 0.5) / 1e4
-        echo "threshold $&j: the pair around $&cmv mV from ideal is not done by the SAR reset"
-        let failed = failed + 1
-        let {$store}.pending[j] = 2
-      else
-        if sides[k - 1] ne sides[k]
-          let {$store}.ready[j] = max(times[k - 1], times[k])
-          let {$store}.pending[j] = 0
-        else
-          let centre = offset - near
-          let {$store}.pairs[j] = pairsdone[j] + 1
-          if verifieds[j] > 0.5
-            if sides[k] eq lowersides[j]
-              let {$store}.lower[j] = centre + near
-              let {$store}.upper[j] = max(uppers[j], centre + 3 * near)
-            else
-              let {$store}.upper[j] = centre - near
-              let {$store}.lower[j] = min(lowers[j], centre - 3 * near)
-            end
-          else
-            let heading = 1 - 2 * sides[k]
-            let {$store}.stage[j] = 1
-            let {$store}.lastside[j] = sides[k]
-            let {$store}.direction[j] = heading
-            let {$store}.anchor[j] = centre + heading * near
-            let {$store}.step[j] = 9m
-            let {$store}.probe[j] = centre + heading * (near + 3m)
-          end
-          if pairsdone[j] + 1 ge pairlimit
-            echo "threshold $&j: no straddling pair at 0.1 mV in $&pairlimit pairs"
+      * stepping away until the code changes
+      if phase eq 1
+        if side eq anchorside
+          if abs(offset) > farthest - 1u
+            echo "threshold $&j: not straddled within 36 mV of the ideal threshold"
             let failed = failed + 1
-            let {$store}.pending[j] = 2
+            let finished = 2
+          else
+            let anchor = offset
+            let anchortime = settled
+            let anchordone = done
+            let step = step * 2
+            let centre = offset + direction * step
+            if abs(centre) > farthest
+              let centre = farthest * direction
+            end
+          end
+        else
+          let lower = offset
+          let lowerside = side
+          let lowertime = settled
+          let lowerdone = done
+          let upper = anchor
+          let uppertime = anchortime
+          let upperdone = anchordone
+          if direction > 0
+            let lower = anchor
+            let lowerside = anchorside
+            let lowertime = anchortime
+            let lowerdone = anchordone
+            let upper = offset
+            let uppertime = settled
+            let upperdone = done
+          end
+          let phase = 2
+        end
+      else
+
+        * bisection period
+        if phase eq 2
+          if side eq lowerside
+            let lower = offset
+            let lowertime = settled
+            let lowerdone = done
+          else
+            let upper = offset
+            let uppertime = settled
+            let upperdone = done
+          end
+        else
+
+          * low period of a pair
+          if phase eq 3
+            let firsttime = settled
+            let firstside = side
+            let firstdone = done
+            let phase = 4
+          else
+
+            * high period of a pair, or a move by its width
+            if firstside ne side
+              let lower = centre - near
+              let lowertime = firsttime
+              let lowerdone = firstdone
+              let upper = centre + near
+              let uppertime = settled
+              let upperdone = done
+              let timed = 1
+            else
+              if moves ge pairlimit
+                echo "threshold $&j: no straddling pair at 0.1 mV in $&pairlimit pairs"
+                let failed = failed + 1
+                let finished = 2
+              end
+              let moves = moves + 1
+              let centre = centre + (1 - 2 * side) * 2 * near
+              let phase = 3
+            end
           end
         end
       end
     end
-    let k = k + 1
   end
 
-  * place the next bisection period or pair
-  let pend = {$store}.pending
-  let stages = {$store}.stage
-  let lowers = {$store}.lower
-  let uppers = {$store}.upper
-  let j = 0
-  while j < thresholds
-    if (pend[j] eq 1) * (stages[j] > 1.5)
-      let middle = (lowers[j] + uppers[j]) / 2
-      let {$store}.probe[j] = middle
-      if abs(uppers[j] - lowers[j]) le resolution
-        let {$store}.stage[j] = 3
-      end
-      let lmv = lowers[j] * 1000
-      let umv = uppers[j] * 1000
-      let xmv = middle * 1000
-      echo "threshold $&j: between $&lmv and $&umv mV from ideal, next try $&xmv mV"
+  * bisect down to two straddling periods 0.2 mV apart
+  if phase eq 2
+    let centre = (lower + upper) / 2
+    if upper - lower le resolution
+      let timed = 1
+    end
+  end
+  if timed > 0.5
+    let centre = (lower + upper) / 2
+    if lowerdone * upperdone < 0.5
+      let cmv = centre * 1000
+      echo "threshold $&j: the periods around $&cmv mV from ideal are not done by the SAR reset"
+      let failed = failed + 1
+      let finished = 2
+    else
+      let {$store}.ready[j] = max(lowertime, uppertime)
+      let {$store}.position[j] = centre
+      let finished = 1
+    end
+  end
+
+  * next threshold, from the place found four or one before
+  if finished > 0.5
+    let {$store}.status[j] = finished
+    if finished eq 1
+      let rns = {$store}.ready[j] * 1e9
+      let pmv = centre * 1000
+      echo "threshold $&j at $&pmv mV from ideal: ready $&rns ns"
     end
     let j = j + 1
+    if j ge thresholds
+      break
+    end
+    let statuses = {$store}.status
+    let positions = {$store}.position
+    let centre = 0
+    if j ge 1
+      if statuses[j - 1] eq 1
+        let centre = positions[j - 1]
+      end
+    end
+    if j ge 4
+      if statuses[j - 4] eq 1
+        let centre = positions[j - 4]
+      end
+    end
+    let moves = 0
+    let phase = 0
   end
-  let pass = pass + 1
+
+  * level of the next period
+  let level = (j - 9) * 0.075 + centre
+  if phase eq 3
+    let level = level - near
+  end
+  if phase eq 4
+    let level = level + near
+  end
+
+  * set it while the array tracks and go on
+  alter vy dc = $&level
+  let stop_at = begin + 6.25e-9 + 4.99e-9
+  delete all
+  let count = $period + 1
+  set period = "$&count"
+  if $period < $&budget
+    stop when time > $&stop_at
+    resume
+  end
 end
 
 * report each threshold and the worst
 let worst = 0
 let readies = {$store}.ready
-let probes = {$store}.probe
-let pend = {$store}.pending
+let positions = {$store}.position
+let statuses = {$store}.status
 let j = 0
 while j < thresholds
   let rns = readies[j] * 1e9
-  let xmv = probes[j] * 1000
-  if pend[j] eq 0
-    echo "threshold $&j at $&xmv mV from ideal: ready $&rns ns"
+  let pmv = positions[j] * 1000
+  if statuses[j] eq 1
+    echo "threshold $&j at $&pmv mV from ideal: ready $&rns ns"
     let worst = max(worst, rns)
   end
-  if pend[j] eq 1
+  if statuses[j] eq 0
     echo "threshold $&j: still open when the search stopped"
     let failed = failed + 1
   end
-  if pend[j] eq 2
+  if statuses[j] eq 2
     echo "threshold $&j: no time"
   end
   let j = j + 1
 end
-echo "search took $&passcount passes and $&spent periods"
+echo "search took $period periods"
 if failed > 0
   echo "$&failed measures could not be made, no figure"
 else

@@ -438,6 +438,16 @@ The wiring loaded the SAR's nets ten times the estimate
    18 to 25 mV above ideal, against -15 to +11 mV on the schematic, and the cause has not been
    found. Each top plate carries about 11 fF inside the array and 8 fF inside the input devices.
 
+The timing search ran out of periods on the extracted core
+   The search of the second cut stepped every threshold away from ideal by 3, 12 and 36 mV in
+   passes of 19 periods. On the extracted core the thresholds lie 1 to 31 mV above ideal, so
+   after its 100 periods at tt every bracket was still 2 to 12 mV wide and no threshold had a
+   time. The search now takes the thresholds one after another in a single run, stopping after
+   every period to set the next level, starts each from the place found four thresholds before,
+   steps away by 1, 2, 4 mV and so on, and bisects until two periods no more than 0.2 mV apart
+   straddle the threshold. It needs 5 to 13 periods a threshold, 135 in all at ss_hot, within
+   a budget of 200.
+
 The drawn coarse comparator has -64.5 mV of offset (open)
    On the extracted core the +300 mV comparator trips at 235.3 mV at tt without mismatch,
    against -6.9 mV of offset on the schematic, so its 30-sample bound is -79.5 to -44.6 mV and
