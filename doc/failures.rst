@@ -445,8 +445,9 @@ The timing search ran out of periods on the extracted core
    time. The search now takes the thresholds one after another in a single run, stopping after
    every period to set the next level, starts each from the place found four thresholds before,
    steps away by 1, 2, 4 mV and so on, and bisects until two periods no more than 0.2 mV apart
-   straddle the threshold. It needs 5 to 13 periods a threshold, 135 in all at ss_hot, within
-   a budget of 200.
+   straddle the threshold. Under ``signoff sim`` on the extracted core it took 144 periods at
+   tt, 134 at ss_hot, 146 at ss_cold and 154 at ff_cold, within a budget of 200, and the tt run
+   took 267 s of analysis time, because the run is never reset.
 
 The drawn coarse comparator has -64.5 mV of offset (open)
    On the extracted core the +300 mV comparator trips at 235.3 mV at tt without mismatch,
