@@ -449,6 +449,17 @@ The timing search ran out of periods on the extracted core
    tt, 134 at ss_hot, 146 at ss_cold and 154 at ff_cold, within a budget of 200, and the tt run
    took 267 s of analysis time, because the run is never reset.
 
+The common-mode bench could not run through the drawn core (open)
+   ``coarse_cm`` still searches the +300 mV threshold on the comparator's schematic alone. A
+   version that strobes it through the extracted quantizer, as ``comparator_offset`` does, gave
+   3.9 mV at tt and 3.3 mV at ff_cold, but lost its bracket at ss_hot and ss_cold with every
+   search tried: passes of ten rising levels, a bracket reaching a spacing lower, and a
+   bisection that strobes each level twice. A deck of one pass at ss_hot shows why. With the
+   array tracking y between 2.25 ns strobes, y lagged its level by up to 6.7 mV once c3 had
+   risen, and 1.35 ns after the strobe c3 stood at 0.28 to 0.8 V for inputs 8 to 17 mV below
+   the threshold, so the reading depends on the history and on a slow output. The bench stays
+   on the schematic, and the case is listed in ``signoff/pending`` as ``coarse_cm_drawn``.
+
 The drawn coarse comparator has -64.5 mV of offset (open)
    On the extracted core the +300 mV comparator trips at 235.3 mV at tt without mismatch,
    against -6.9 mV of offset on the schematic, so its 30-sample bound is -79.5 to -44.6 mV and
