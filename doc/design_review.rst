@@ -179,8 +179,10 @@ runs named there.
        millivolts of systematic offset, so the last decision is far quicker than a true 0.1 mV
        one.
      - serious
-     - The bench finds each effective threshold on the corner's own netlist and measures 0.1 mV
-       on both sides of it, reporting the real finishing time up to the reset.
+     - The bench bisects each effective threshold on the corner's own netlist until two periods
+       no more than 0.2 mV apart straddle it, so that one lies within 0.1 mV of it, and reports
+       the slower of the two, up to the reset. On the extracted core the thresholds lie 1 to
+       31 mV above ideal.
      - ``quantizer_timing`` in both configurations.
    * - The first cut's loop (out-of-band gain 2, matched for 0.66 T) gives 60.6 dB at -3 dBFS
        at RC x 1.21 in the behavioural loop, which leaves nothing for noise and mismatch.
