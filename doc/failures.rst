@@ -492,4 +492,7 @@ The modulator still takes 34 to 42 minutes a corner (open)
    With the third cut and the extracted core (304 transistors and about 1,800 wiring
    capacitors in the quantizer) a 100 ns slice at tt took 208 s of CPU on a loaded machine, and
    in the whole CI run each corner took 48 to 57 minutes of wall time beside the quantizer
-   benches, so that run took 63 minutes. The 30-minute aim stays in ``signoff/pending``.
+   benches, so that run took 63 minutes. The same slice, made again with seven other
+   simulations on the machine, took 126 s of CPU (5,840 accepted timepoints, 113 s of device
+   evaluation), about 34 minutes for the whole run. The 30-minute aim stays in
+   ``signoff/pending``.
