@@ -460,16 +460,23 @@ The common-mode bench could not run through the drawn core (open)
    the threshold, so the reading depends on the history and on a slow output. The bench stays
    on the schematic, and the case is listed in ``signoff/pending`` as ``coarse_cm_drawn``.
 
-The drawn coarse comparator has -64.5 mV of offset (open)
-   On the extracted core the +300 mV comparator trips at 235.3 mV at tt without mismatch,
-   against -6.9 mV of offset on the schematic, so its 30-sample bound is -79.5 to -44.6 mV and
-   the old search bracket of 50 mV no longer held its threshold (now 150 mV on either side).
-   With the wiring capacitors of the comparator's own nodes removed from the extracted netlist it
-   gives -4 mV, and with those of the latch nodes al and ar alone removed -1.5 mV: the latch
-   nodes see unequal wiring, mostly from the coarse clock (1.7 against 1.0 fF) and from each
-   device's gate contact, which sits at its left end in both halves of a pair. Drawing the
-   right half of each matched row mirrored gave -36.7 mV in one trial, but moved the f1 group's
-   reading to -12 %, and it is not in the sources. This stays in ``signoff/pending``.
+The drawn coarse comparator had -64.5 mV of offset
+   On the extracted core the +300 mV comparator tripped at 235.3 mV at tt without mismatch,
+   against -6.9 mV of offset on the schematic. With the wiring capacitors of the latch nodes al
+   and ar alone removed from the extracted netlist it gave -1.5 mV: the coarse clock coupled
+   1.7 fF into ar and 1.0 fF into al, and every device's gate contact sat at its left end in
+   both halves of a pair. The right half of each matched row is now drawn mirrored about each
+   comparator's own axis, the equalizer is split into two fingers with the clock beside one
+   latch node each, dl and dr and il and ir share one track each, and al and ar swap tracks at
+   the axis, so that each side sees the same neighbours. The offset is -7.2 mV at tt and
+   -6.4 mV at ff_cold (``comparator_offset`` without mismatch), the 0 mV and -300 mV
+   comparators agree with their schematic within about 1 mV, and 30 samples at tt give -26.9
+   to 14.5 mV (3 sigma about the mean). Tried first: a single equalizer at the axis (its gate
+   contact beside ar gave -15.5 mV), pair tracks stacked two apart (+13.0 mV on the 0 mV
+   comparator, from unequal distances to the other tracks), the clock track first (+10.4 mV),
+   and the clock over the whole first comparator (+39 mV on the -300 mV one). The earlier
+   mirrored trial had moved the f1 reading because aligning the comparators had moved the c3p
+   column and with it the SAR's columns, so c3p's column is now held on the left.
 
 The redundancy goal added the coarse offset with its sign
    ``redundancy_used_mv`` sums the drift, the coarse offset, its common-mode shift and 15 mV.

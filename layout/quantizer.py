@@ -29,11 +29,20 @@ TRACK_PITCH = 0.42
 TRACK_GAP = 0.8
 # Matched nets take tracks two apart between empty ones, so that both see the same stubs and neighbours.
 PAIRS = {"topp": "topn", "fp": "fn", "xp": "xn", "op": "on", "il": "ir", "dl": "dr", "al": "ar"}
+# The coarse input line is common-centroid rather than mirrored, so il and ir run their tracks over the
+# span of both where they overlap, and each crosses the same stubs. Elsewhere the coarse pairs mirror
+# each other: dl and dr, il and ir share one track, and al and ar, which cross, twist at the middle.
+SAME_SPAN = {"il", "ir"}
+TWINS = {"il", "dl"}
+TWISTED = {"al": "ar"}
 # Clocks, the SAR loop's nets and the coarse decisions get empty neighbours too, against their
 # coupling load: the decisions run the height of the core from inverters of 1 um.
 SPACED = {"clkcq", "clksq", "clksb", "cmpp", "cmpn", "run", "high1b", "low1b", "high2b", "low2b",
           "c1p", "c1n", "c2p", "c2n", "c3p", "c3n"}
 COLUMN_PITCH = 0.5
+# c3p stands on the left with the other comparators' positive decisions, although its pins lie right of
+# the middle on average.
+SIDES = {"c3p": "left"}
 # Inner columns run side by side through whole rows, so they stand further apart than tracks.
 INNER_GAP = 1.2
 SUPPLY_WIDTH = 0.8
@@ -155,6 +164,23 @@ class Row:
     taps: list = field(default_factory=list)
     flipped: bool = False
     devices: bool = False
+    columns: dict = field(default_factory=dict)
+    tracks: int = 0
+    spans: dict = field(default_factory=dict)
+
+
+@dataclass
+class Band:
+    """Blocks of a row drawn about their own mirror axes, so that matched rows line up across the band."""
+    axes: dict
+    # nets whose inner columns stand at their middle pin in the row
+    columns: tuple = ()
+    # where the devices outside the blocks start
+    rest: float = 0.0
+    # tracks that the channel on the row's pin side keeps room for
+    tracks: int = 0
+    # nets whose tracks in that channel run over each whole block they serve
+    whole: tuple = ()
 
 
 # ntap1 is drawn 1 um wide, since a narrower one fails NBL.a on its nBuLay. Its pieces stand 0.3 um apart
@@ -164,71 +190,133 @@ TAP_LENGTH = 2.0
 
 
 def mos_entries(entries, devices, library):
-    """Give the kind, variant and nets of every entry in a row table ('name', 'name/2', 'dummy name').
+    """Give the kind, variant and nets of every entry in a row table ('name', 'name/2', 'dummy name',
+    'mirrored name', and 'swapped name' with source and drain exchanged).
 
     Every device keeps the schematic's gate count, so that the extraction holds no more transistors than
     the schematic: a half takes half of the stripes.
     """
     for entry in entries:
-        *dummy, path = entry.split()
+        *marks, path = entry.split()
         name, _, parts = path.partition("/")
         model, (drain, gate, source, _), params = devices[name]
+        if "swapped" in marks:
+            drain, source = source, drain
         kind = "pmos" if model.endswith("pmos") else "nmos"
         stripes, parts = int(params.get("ng", 1)), int(parts or 1)
         if stripes % parts:
             raise SystemExit(f"quantizer: {name} has {stripes} gates and cannot be drawn in {parts} parts")
         width = microns(params["w"]) / parts
         variant = library.want(kind, w=f"{width:g}u", l=f"{microns(params['l']):g}u", ng=str(stripes // parts))
-        yield kind, variant, drain, gate, source, bool(dummy)
+        yield kind, variant, drain, gate, source, "dummy" in marks, "mirrored" in marks
 
 
-def device_row(name, kind, facing, entries, devices, library, start=0.0, ties=None):
+def block(entry):
+    path = entry.split()[-1]
+    return path.partition(".")[0] if "." in path else ""
+
+
+def device_row(name, kind, facing, entries, devices, library, start=0.0, ties=None, band=None):
     """Place devices left to right from start, every terminal on an M2 stub down to the row's lower edge.
 
     A PMOS row may hold NMOS devices, which take their substrate ties from the NMOS row next to it.
-    Ties stretch over the span given, so that they can serve such a neighbour.
+    Ties stretch over the span given, so that they can serve such a neighbour. A mirrored device has its
+    gate contact at the right end and its source and drain swapped in place, and each block of a band
+    is centred on its axis.
     """
     row = Row(gdstk.Cell(name), flipped=facing == "up", devices=True)
     cell, base, x = row.cell, 0.6, start + DEVICE_GAP
     runs, finger = [], 0.0
-    for device_kind, variant, drain, gate, source, dummy in mos_entries(entries, devices, library):
+    items = list(mos_entries(entries, devices, library))
+    widths = [max(box[1][0] for box in boxes(library.cells[item[1]], ACTIV)) for item in items]
+    firsts = {}
+    if band:
+        groups = []
+        for index, entry in enumerate(entries):
+            if groups and block(entries[groups[-1][0]]) == block(entry):
+                groups[-1].append(index)
+            else:
+                groups.append([index])
+        for members in groups:
+            axis = band.axes.get(block(entries[members[0]]))
+            if axis is not None:
+                span = sum(widths[index] for index in members) + (len(members) - 1) * DEVICE_GAP
+                firsts[members[0]] = axis - span / 2
+            elif band.rest:
+                firsts[members[0]] = band.rest
+    after_mirrored, owners = False, []
+    for index, (device_kind, variant, drain, gate, source, dummy, mirrored) in enumerate(items):
         if device_kind != kind and kind == "nmos":
             raise SystemExit(f"quantizer: {name} is an NMOS row and cannot hold a PMOS device")
+        # The gate contact of a mirrored device stands out to the right, so a plain device after it
+        # keeps its own contact clear of it.
+        if after_mirrored and not mirrored and not dummy:
+            x += 0.6
+        if index in firsts:
+            if firsts[index] < x - 1e-6:
+                raise SystemExit(f"quantizer: {entries[index]} in {name} overlaps the block before it")
+            x = firsts[index]
         device = library.cells[variant]
         active = boxes(device, ACTIV)
         finger = max(finger, max(box[1][1] for box in active))
-        right = x + max(box[1][0] for box in active)
+        right = x + widths[index]
+
+        # The kit's MOS cells are symmetric about the middle of their active area, so a mirrored device
+        # keeps the cell and mirrors only what is drawn around it.
+        origin = x
+        if mirrored:
+            def at(offset):
+                return origin + widths[index] - offset
+        else:
+            def at(offset):
+                return origin + offset
 
         # A dummy is its gate alone, so that it shapes the poly like a neighbour and extracts as no device.
         if dummy:
             for (x0, y0), (x1, y1) in boxes(device, GATPOLY):
-                rect(cell, GATPOLY, x + x0, base + y0, x + x1, base + y1)
+                rect(cell, GATPOLY, at(x0), base + y0, at(x1), base + y1)
             x = right + DEVICE_GAP
+            after_mirrored = False
             continue
         cell.add(gdstk.Reference(device, (x, base)))
 
         # The PCells draw bare gate fingers, so a poly bar joins them under the device and takes one
-        # contact at its left end.
+        # contact at its left end, or at its right end when mirrored.
         last_gate = boxes(device, GATPOLY)[-1][1][0]
-        rect(cell, GATPOLY, x - 0.6, base - 0.46, x + last_gate, base - 0.12)
-        rect(cell, CONT, x - 0.43, base - 0.39, x - 0.27, base - 0.23)
-        rect(cell, METAL[1], x - 0.6, base - 0.44, x - 0.2, base - 0.18)
-        cut(cell, 1, x - 0.35, base - 0.31)
-        rect(cell, METAL[2], x - 0.45, 0, x - 0.25, base - 0.31 + CUT / 2 + CAP)
-        row.pins.append((x - 0.35, gate, 2, "bottom"))
+        rect(cell, GATPOLY, at(-0.6), base - 0.46, at(last_gate), base - 0.12)
+        rect(cell, CONT, at(-0.43), base - 0.39, at(-0.27), base - 0.23)
+        rect(cell, METAL[1], at(-0.6), base - 0.44, at(-0.2), base - 0.18)
+        cut(cell, 1, at(-0.35), base - 0.31)
+        rect(cell, METAL[2], at(-0.45), 0, at(-0.25), base - 0.31 + CUT / 2 + CAP)
+        row.pins.append((at(-0.35), gate, 2, "bottom"))
 
         # source and drain stubs, alternating along the fingers
-        for index, ((x0, _), (x1, _)) in enumerate(boxes(device, METAL[1])):
-            centre = x + (x0 + x1) / 2
+        for stripe, ((x0, _), (x1, _)) in enumerate(boxes(device, METAL[1])):
+            centre = at((x0 + x1) / 2)
             rect(cell, METAL[1], centre - 0.105, base, centre + 0.105, base + 0.29)
             cut(cell, 1, centre, base + 0.145)
             rect(cell, METAL[2], centre - 0.1, 0, centre + 0.1, base + 0.29)
-            row.pins.append((centre, drain if index % 2 else source, 2, "bottom"))
+            row.pins.append((centre, drain if stripe % 2 else source, 2, "bottom"))
         if runs and runs[-1][0] == device_kind:
             runs[-1][2] = right
         else:
             runs.append([device_kind, x, right])
         x = right + DEVICE_GAP
+        after_mirrored = mirrored
+        owners += [block(entries[index])] * (len(row.pins) - len(owners))
+
+    # inner columns of the band's blocks at the middle pin of each net, and tracks over whole blocks
+    if band:
+        row.tracks = band.tracks
+        for net in {net for _, net, _, _ in row.pins if net.rpartition(".")[2] in band.columns}:
+            xs = sorted(x for x, other, _, _ in row.pins if other == net)
+            row.columns[net] = xs[len(xs) // 2]
+        for name in band.axes:
+            xs = [x for (x, _, _, _), owner in zip(row.pins, owners) if owner == name]
+            for net in {net for (_, net, _, _), owner in zip(row.pins, owners) if owner == name}:
+                if net in band.whole:
+                    low, high = row.spans.get(net, (min(xs), max(xs)))
+                    row.spans[net] = (min(low, min(xs)), max(high, max(xs)))
 
     # body ties in short pieces along the far side of each run of the row's kind
     if ties:
@@ -388,7 +476,14 @@ def assemble(name, rows, ports):
 
     # sort the pins into the channel under each row and the one above the last
     channels = [[] for _ in range(len(rows) + 1)]
+    least = [0] * (len(rows) + 1)
+    extents = [{} for _ in range(len(rows) + 1)]
     for index, row in enumerate(rows):
+        channel = index + 1 if row.flipped else index
+        least[channel] = max(least[channel], row.tracks)
+        for net, (low, high) in row.spans.items():
+            known = extents[channel].get(net, (low, high))
+            extents[channel][net] = (min(known[0], low), max(known[1], high))
         for x, net, level, facing in row.pins:
             if (facing == "bottom") != row.flipped:
                 channels[index].append((x, net, level, "above"))
@@ -413,7 +508,12 @@ def assemble(name, rows, ports):
     inner = sorted((max(found) - min(found), net) for net, found in spans.items()
                    if len(found) > 1 and net not in ports and net not in SUPPLIES
                    and all(rows[index].devices for index in range(min(found), max(found))))
+    # A band's blocks place their own columns, mirrored like their devices.
+    hints = {net: x for row in rows for net, x in row.columns.items()}
+    columns.update({net: (hints[net], WIRE) for _, net in inner if net in hints})
     for _, net in inner:
+        if net in hints:
+            continue
         low, high = min(spans[net]), max(spans[net])
         blocked = [(x, COLUMN_PITCH) for index in range(low, high + 1) for x in stubs[index]]
         blocked += [(x, INNER_GAP + COLUMN_PITCH * (net in SPACED or other in SPACED))
@@ -434,6 +534,7 @@ def assemble(name, rows, ports):
     for net in shared:
         xs = places.get(net, [0.0])
         side = "right" if net not in SUPPLIES and sum(xs) / len(xs) > width / 2 else "left"
+        side = SIDES.get(net, side)
         column_width = SUPPLY_WIDTH if net in SUPPLIES else WIRE
         step = column_width + (0.4 if net in SUPPLIES else COLUMN_PITCH - WIRE)
         sign = -1 if side == "left" else 1
@@ -448,7 +549,8 @@ def assemble(name, rows, ports):
     reach = {net: [] for net in columns}
     y = 0.0
     for index, row in enumerate(rows):
-        y = draw_channel(top, channels[index], y, columns, reach, 1.6 if index else 0.0)
+        y = draw_channel(top, channels[index], y, columns, reach, 1.6 if index else 0.0, least[index],
+                         extents[index])
         origin = (0, y + row.height) if row.flipped else (0, y)
         top.add(gdstk.Reference(row.cell, origin, x_reflection=row.flipped))
         for rail, net, start in row.taps:
@@ -471,7 +573,7 @@ def assemble(name, rows, ports):
     return top, edges["right"] - edges["left"], y
 
 
-def draw_channel(top, pins, y, columns, reach, minimum=0.0):
+def draw_channel(top, pins, y, columns, reach, minimum=0.0, least=0, extents=None):
     """Pack the channel's nets onto M3 tracks, left edge first, and draw the stubs and vias.
 
     Where M2 stubs come from both sides, the ones from below change to M4 at the lower edge, so that
@@ -483,6 +585,9 @@ def draw_channel(top, pins, y, columns, reach, minimum=0.0):
         if net in columns:
             low, high = min(low, columns[net][0]), max(high, columns[net][0])
         spans[net] = (min(low, x), max(high, x))
+    for net, (low, high) in (extents or {}).items():
+        if net in spans:
+            spans[net] = (min(spans[net][0], low), max(spans[net][1], high))
     # Each track is free to the right of where its last net, or a matched net's empty neighbour, ends.
     free, assigned = [], {}
 
@@ -499,8 +604,12 @@ def draw_channel(top, pins, y, columns, reach, minimum=0.0):
         prefix, _, local = net.rpartition(".")
         partner = f"{prefix}.{PAIRS[local]}".lstrip(".") if local in PAIRS else None
         if partner in spans:
-            first = take(5, min(spans[net][0], spans[partner][0]), max(spans[net][1], spans[partner][1]))
-            assigned[net], assigned[partner] = first + 1, first + 3
+            low, high = min(spans[net][0], spans[partner][0]), max(spans[net][1], spans[partner][1])
+            if local in TWINS and spans[net][1] + TRACK_GAP < spans[partner][0]:
+                assigned[net] = assigned[partner] = take(3, low, high) + 1
+            else:
+                first = take(5, low, high)
+                assigned[net], assigned[partner] = first + 1, first + 3
         elif local in SPACED:
             assigned[net] = take(3, *spans[net]) + 1
         else:
@@ -508,9 +617,46 @@ def draw_channel(top, pins, y, columns, reach, minimum=0.0):
     tracks = free
     crossing = {side for _, _, level, side in pins if level == 2} == {"above", "below"}
     margin = 0.9 if crossing else 0.3
-    height = max(minimum, len(tracks) * TRACK_PITCH + margin + 0.3 if tracks else 0.0)
+    height = max(minimum, max(len(tracks), least) * TRACK_PITCH + margin + 0.3 if tracks else 0.0)
     if tracks:
         print(f"quantizer: channel at {y:.1f} um, {len(assigned)} nets on {len(tracks)} tracks", flush=True)
+
+    def track_at(index):
+        return y + margin + TRACK_PITCH / 2 + index * TRACK_PITCH
+
+    # A twisted pair changes tracks at the middle of its span, the lower net on an M4 jog and the upper
+    # one through the empty track between them, so that each half of the pair mirrors the other.
+    tracks_of = {}
+    for net, index in assigned.items():
+        prefix, _, local = net.rpartition(".")
+        partner = f"{prefix}.{TWISTED.get(local)}".lstrip(".")
+        if local not in TWISTED or partner not in assigned or net in columns or partner in columns:
+            continue
+        low, high = min(spans[net][0], spans[partner][0]), max(spans[net][1], spans[partner][1])
+        axis, upper = (low + high) / 2, assigned[partner]
+        near = [x for x, other, _, _ in pins if abs(x - axis) < 0.45 and other != net]
+        left = max(x for x, other, _, _ in pins if other == partner and x < axis)
+        right = min(x for x, other, _, _ in pins if other == partner and x > axis)
+        if near or axis - left < 0.5 or right - axis < 0.5:
+            print(f"quantizer: no room to twist {net} and {partner} at {axis:.2f} um, drawn untwisted",
+                  flush=True)
+            continue
+        tracks_of[net] = {x: index if x < axis else upper for x, other, _, _ in pins if other == net}
+        tracks_of[partner] = {x: upper if x < axis else index for x, other, _, _ in pins if other == partner}
+        horizontal(top, 3, track_at(index), min(tracks_of[net]), axis)
+        horizontal(top, 3, track_at(upper), axis, max(tracks_of[net]))
+        vertical(top, 4, axis, track_at(index), track_at(upper))
+        cut(top, 3, axis, track_at(index))
+        cut(top, 3, axis, track_at(upper))
+        horizontal(top, 3, track_at(upper), min(tracks_of[partner]), left)
+        horizontal(top, 3, track_at(index + 1), left, right)
+        horizontal(top, 3, track_at(index), right, max(tracks_of[partner]))
+        for x, other, layer, side in pins:
+            if other == partner and x in (left, right):
+                stub = 4 if layer == 4 or (crossing and side == "below") else 2
+                vertical(top, stub, x, track_at(tracks_of[partner][x]), track_at(index + 1))
+                cut(top, stub if stub == 2 else 3, x, track_at(index + 1))
+
     for net, index in assigned.items():
         track = y + margin + TRACK_PITCH / 2 + index * TRACK_PITCH
         xs = [x for x, other, _, _ in pins if other == net]
@@ -518,10 +664,20 @@ def draw_channel(top, pins, y, columns, reach, minimum=0.0):
             xs.append(columns[net][0])
             cut(top, 3, columns[net][0], track)
             reach[net].append(track)
-        horizontal(top, 3, track, min(xs), max(xs))
+        prefix, _, local = net.rpartition(".")
+        if local in SAME_SPAN:
+            other = PAIRS.get(local) or next(left for left, right in PAIRS.items() if right == local)
+            other = f"{prefix}.{other}".lstrip(".")
+            if assigned.get(other, index) != index:
+                xs += spans[other]
+        xs += (extents or {}).get(net, [])
+        if net not in tracks_of:
+            horizontal(top, 3, track, min(xs), max(xs))
         for x, other, level, side in pins:
             if other != net:
                 continue
+            if net in tracks_of:
+                track = track_at(tracks_of[net][x])
             edge = y + height if side == "above" else y
             if crossing and side == "below" and level == 2:
                 vertical(top, 2, x, y, y + 0.4)
@@ -552,15 +708,30 @@ BLOCKS = ["quantizer", "coarse_comparator", "sar_dac", "sar_comparator", "sar_lo
 # "dummy name" the gates of a copy alone.
 # Rows take the height of their tallest device, so devices of like width share a row.
 # The coarse input pairs and reference pairs sit in one common-centroid line between dummies.
+# The right half of each row is drawn mirrored, so that the latch sees the same wiring on both sides.
+# The equalizer's halves take al and ar in opposite order, so that each has the clock beside one of them.
 COARSE = [
-    ("nmos", "down", ["dummy xinp/2", "xinp/2", "xinn/2", "xrefn/2", "xrefp/2",
-                      "xrefp/2", "xrefn/2", "xinn/2", "xinp/2", "dummy xinp/2"]),
-    ("nmos", "up", ["xoutpn", "xswitchl", "xlatnl", "xlatnr", "xswitchr", "xoutnn"]),
-    ("pmos", "down", ["xoutpp", "xresdl", "xresal", "xlatpl", "xequal", "xlatpr", "xresar", "xresdr", "xoutnp"]),
+    ("nmos", "down", ["dummy xinp/2", "xinp/2", "xinn/2", "xrefn/2", "xrefp/2", "mirrored xrefp/2",
+                      "mirrored xrefn/2", "mirrored xinn/2", "mirrored xinp/2", "dummy xinp/2"]),
+    ("nmos", "up", ["xoutpn", "xswitchl", "xlatnl", "mirrored xlatnr", "mirrored xswitchr", "mirrored xoutnn"]),
+    ("pmos", "down", ["xoutpp", "xresdl", "xresal", "xlatpl", "swapped xequal/2", "mirrored xequal/2",
+                      "mirrored xlatpr", "mirrored xresar", "mirrored xresdr", "mirrored xoutnp"]),
     ("caps", ["xdecp", "xdecn"]),
 ]
 
 COARSE_BLOCKS = ["xcoarse1", "xcoarse2", "xcoarse3"]
+
+# Each coarse comparator's rows share the mirror axis of its input line, drawn from 1 um in blocks
+# of 21.8 um, and il and ir rise on columns at the middle sources of the drain switches. The clock
+# buffer keeps 5 um from the last comparator, whose ar side it would load alone.
+# The band's channels keep room for 15 and 36 tracks, so that the rows above stay where they stand.
+# The decisions run their tracks in the latch channel over the whole comparator they come from: both
+# rise with the latch's common mode at the strobe, and a track over one half would kick al and ar apart.
+COARSE_WHOLE = ("c1p", "c1n", "c2p", "c2n", "c3p", "c3n")
+COARSE_AXES = {"xcoarse1": 11.4, "xcoarse2": 33.2, "xcoarse3": 55.0}
+COARSE_INPUTS = Band(COARSE_AXES, tracks=15)
+COARSE_LATCH = Band(COARSE_AXES, ("il", "ir"), 69.0, 36, COARSE_WHOLE)
+COARSE_RESET = Band(COARSE_AXES, rest=69.0, tracks=36, whole=COARSE_WHOLE)
 
 # Bottom plates of the unit array, top row first, topp's half and then topn's. Every group is
 # point-symmetric about the centre of its half, and topn's half mirrors topp's.
@@ -618,9 +789,9 @@ def drivers(kind):
 
 QUANTIZER = [
     # coarse comparators and their clock buffer
-    ("nmos", "down", side_by_side(COARSE_BLOCKS, COARSE[0][2])),
-    ("nmos", "up", side_by_side(COARSE_BLOCKS, COARSE[1][2]) + ["xcb1n", "xcb2n"]),
-    ("pmos", "down", side_by_side(COARSE_BLOCKS, COARSE[2][2]) + ["xcb1p", "xcb2p"]),
+    ("nmos", "down", side_by_side(COARSE_BLOCKS, COARSE[0][2]), 0.0, None, COARSE_INPUTS),
+    ("nmos", "up", side_by_side(COARSE_BLOCKS, COARSE[1][2]) + ["xcb1n", "xcb2n"], 0.0, None, COARSE_LATCH),
+    ("pmos", "down", side_by_side(COARSE_BLOCKS, COARSE[2][2]) + ["xcb1p", "xcb2p"], 0.0, None, COARSE_RESET),
     ("caps", side_by_side(COARSE_BLOCKS, COARSE[3][1])),
 
     # SAR logic, latch and front end, each in a channel of its own, the last two under the top-plate islands

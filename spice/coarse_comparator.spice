@@ -25,7 +25,7 @@ xresal al clk vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.
 xresar ar clk vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ resets 40 fF in the 0.55 ns low phase
 xresdl dl clk vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ resets 30 fF in the 0.55 ns low phase
 xresdr dr clk vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ resets 30 fF in the 0.55 ns low phase
-xequal al clk ar vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ clears the last decision, memory under 0.05 mV
+xequal al clk ar vdd sg13_lv_pmos w=1u l=0.13u ng=2 ad=0.34p as=0.34p pd=3.36u ps=3.36u  $ clears the last decision, memory under 0.05 mV; two fingers apart, one on each side of the latch
 
 * output inverters, low during reset
 xoutpn outp al vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ light load on the latch, drives 10 fF
