@@ -46,16 +46,16 @@ specification's, and rows marked "project" are the project's own.
 | Second integrator loop phase margin | 55 deg | 57.6 deg (ff_cold) | schematic | yes |
 | OTA1 and OTA2 common-mode loop margins | 45 deg | 56.8 and 53.7 deg (ss_cold) | schematic | yes |
 | DAC unit error, 30 samples | 0.3 % (sigma) | 0.107 % | schematic | yes |
-| Coarse comparator offset, 30 samples | 75 mV (3 sigma) | no figure in that run; -64.5 mV without mismatch at tt in a later run of the widened search | extracted core | no |
-| Quantizer ready after the coarse strobe | 4.2 ns | no figure: the search stops at its budget with most thresholds open; slowest periods 3.63 ns (tt), 4.96 ns (ss_hot, ss_cold), 2.95 ns (ff_cold) | extracted core | no |
-| Redundancy, wrong codes in 22 periods | 0 | 3 (ff_cold), 0 at tt, ss_hot and ss_cold | extracted core | no |
+| Coarse comparator offset, 30 samples | 75 mV (3 sigma) | -26.9 to 14.5 mV at tt, -7.2 mV without mismatch (`signoff sim` at commit 5a98a28) | extracted core | yes |
+| Quantizer ready after the coarse strobe | 4.2 ns | 3.66 ns (tt), 3.01 ns (ff_cold), 4.81 ns (ss_cold); no figure at ss_hot, where a period near one threshold is not done by the SAR reset and the others reach 4.92 ns (`signoff sim` at commit 790a556) | extracted core | tt and ff_cold only |
+| Redundancy, wrong codes in 22 periods | 0 | 4 at ff_cold (`signoff sim` at commit 5a98a28), 0 at tt, ss_hot and ss_cold | extracted core | no |
 | Direct step in by the coarse strobe (project) | 80 % | 87.3 % (ss_hot) | schematic | yes |
 | DAC update after CLKD (project) | 0.2 ns | 0.172 ns (ss_cold), 0.146 ns at tt | schematic | yes |
 | Coarse threshold shift, pair 10 mV off VCMQ (project) | 20 mV | 14.9 mV (ss_cold) | comparator schematic alone | yes |
 | SAR comparator offset, 30 samples (project) | 5 mV (mean and 3 sigma) | -11.3 to 9.0 mV | extracted core | no |
 | Array group sizes, 30 samples (project, five rows) | 2 % (mean and 3 sigma) | f2 -1.4 to 0.6 %; f1 -9.1 to 10.7 %; coarse groups -3.0 to 2.4 % | extracted core | f2 only |
 | Coarse-to-fine drift of y (project) | 150 mV | 109.0 mV (ff_cold), 42.4 (tt), 59.9 (ss_hot), 35.1 (ss_cold) | extracted core | yes |
-| Redundancy budget (project goal) | 150 mV | no figure, the coarse offset has none | | no |
+| Redundancy budget (project goal) | 150 mV | 165.8 mV: drift 109.0 + coarse offset 26.9 + common-mode shift 14.9 + 15 | extracted core and comparator schematic | no |
 | Drawn core: DRC errors, LVS | 0, match | 0, match (36,460 um2) | layout | yes |
 | Model SNDR, model agreement, output logic | | not built yet | | no |
 
