@@ -438,6 +438,29 @@ The wiring loaded the SAR's nets ten times the estimate
    18 to 25 mV above ideal, against -15 to +11 mV on the schematic, and the cause has not been
    found. Each top plate carries about 11 fF inside the array and 8 fF inside the input devices.
 
+The drawn SAR ran 0.7 ns slower than its schematic at ss_hot (open)
+   On the extracted core at ss_hot the periods far from any threshold finished at 4.27 to
+   4.69 ns, against about 3.55 ns on the schematic. Removing wiring capacitors from a copy of
+   the extracted netlist placed the cost on op and on (48 fF, about 0.33 ns), validp and validn
+   (0.2 to 0.25 ns), evc and rst (0.14 ns) and the front end's nets (0.15 ns), and in the logic
+   channel of 51 tracks the loop's nets had 45 to 90 um of stubs each. The SAR's logic and
+   comparator channels now pack the nets whose pins lie mostly below from the lower edge and
+   those mostly above from the upper edge, and the comparator's latch pair sits in the middle
+   of its rows with each side's devices beside it, so op and on carry 24 fF and cmpp and cmpn
+   31 and 34 fF. Far periods then finish at 4.02 to 4.42 ns at ss_hot and 3.94 to 4.30 ns at
+   ss_cold, and a decision 0.05 mV from a threshold at ss_hot after 4.58 ns instead of 4.92 ns
+   (a short deck of the timing bench's clocks), with the same codes in ``quantizer_redundancy``
+   at ff_cold and ss_hot. Faster variants were tried and not kept: wider valid inverters
+   (0.11 ns, but the first bit flipped at -412 mV at ss_hot and the f1 reading moved by 5.7 %),
+   wider precharge devices (the last decision repeated at ss_cold), a wider reset driver
+   (0.2 ns slower, because it fights the pull-down), separate capture and logic rows (0.08 ns,
+   with the f1 reading at +7.1 %) and spacing for validp, validn or rst (0.05 to 0.1 ns
+   slower, the channels grew). Two limits remain. The first decision is taken while the top
+   plates still settle (topn - topp swings from -27 to +20 mV between 1.9 and 2.3 ns), so a
+   faster start moves the thresholds, and after each flag the array and the references creep
+   for more than 300 ps, so a sooner restart moves the f1 reading. Faster drivers and reference
+   recovery come before a shorter restart.
+
 The timing search ran out of periods on the extracted core
    The search of the second cut stepped every threshold away from ideal by 3, 12 and 36 mV in
    passes of 19 periods. On the extracted core the thresholds lie 1 to 31 mV above ideal, so

@@ -167,6 +167,7 @@ class Row:
     columns: dict = field(default_factory=dict)
     tracks: int = 0
     spans: dict = field(default_factory=dict)
+    by_side: bool = False
 
 
 @dataclass
@@ -478,6 +479,7 @@ def assemble(name, rows, ports):
     channels = [[] for _ in range(len(rows) + 1)]
     least = [0] * (len(rows) + 1)
     extents = [{} for _ in range(len(rows) + 1)]
+    feeding = [set() for _ in channels]
     for index, row in enumerate(rows):
         channel = index + 1 if row.flipped else index
         least[channel] = max(least[channel], row.tracks)
@@ -487,8 +489,10 @@ def assemble(name, rows, ports):
         for x, net, level, facing in row.pins:
             if (facing == "bottom") != row.flipped:
                 channels[index].append((x, net, level, "above"))
+                feeding[index].add(row.by_side)
             else:
                 channels[index + 1].append((x, net, level, "below"))
+                feeding[index + 1].add(row.by_side)
     spans, places = {}, {}
     for index, pins in enumerate(channels):
         for x, net, _, _ in pins:
@@ -550,7 +554,7 @@ def assemble(name, rows, ports):
     y = 0.0
     for index, row in enumerate(rows):
         y = draw_channel(top, channels[index], y, columns, reach, 1.6 if index else 0.0, least[index],
-                         extents[index])
+                         extents[index], feeding[index] == {True})
         origin = (0, y + row.height) if row.flipped else (0, y)
         top.add(gdstk.Reference(row.cell, origin, x_reflection=row.flipped))
         for rail, net, start in row.taps:
@@ -560,7 +564,7 @@ def assemble(name, rows, ports):
             via_stack(top, 1, 4, column, rail)
             reach[net].append(rail)
         y += row.height
-    y = draw_channel(top, channels[-1], y, columns, reach)
+    y = draw_channel(top, channels[-1], y, columns, reach, by_side=feeding[-1] == {True})
 
     # columns and port labels
     for net, (x, column_width) in columns.items():
@@ -573,11 +577,13 @@ def assemble(name, rows, ports):
     return top, edges["right"] - edges["left"], y
 
 
-def draw_channel(top, pins, y, columns, reach, minimum=0.0, least=0, extents=None):
+def draw_channel(top, pins, y, columns, reach, minimum=0.0, least=0, extents=None, by_side=False):
     """Pack the channel's nets onto M3 tracks, left edge first, and draw the stubs and vias.
 
     Where M2 stubs come from both sides, the ones from below change to M4 at the lower edge, so that
-    stubs of different nets never meet whatever the order of their tracks.
+    stubs of different nets never meet whatever the order of their tracks. With by_side, the nets
+    whose pins lie mostly below are packed upwards from the lower edge, those mostly above downwards
+    from the upper edge and the rest between, which shortens the stubs.
     """
     spans = {}
     for x, net, _, _ in pins:
@@ -588,10 +594,18 @@ def draw_channel(top, pins, y, columns, reach, minimum=0.0, least=0, extents=Non
     for net, (low, high) in (extents or {}).items():
         if net in spans:
             spans[net] = (min(spans[net][0], low), max(spans[net][1], high))
-    # Each track is free to the right of where its last net, or a matched net's empty neighbour, ends.
-    free, assigned = [], {}
 
-    def take(count, low, high):
+    def group(net):
+        if not by_side:
+            return 0
+        above = sum(side == "above" for _, other, _, side in pins if other == net)
+        share = above / sum(other == net for _, other, _, _ in pins)
+        return 0 if share < 0.35 else 2 if share > 0.65 else 1
+
+    # Each track is free to the right of where its last net, or a matched net's empty neighbour, ends.
+    stacks, assigned, placed = ([], [], []), {}, {}
+
+    def take(free, count, low, high):
         for first in range(len(free) + 1):
             free.extend([-1e9] * (first + count - len(free)))
             if all(free[first + offset] + TRACK_GAP < low for offset in range(count)):
@@ -599,22 +613,27 @@ def draw_channel(top, pins, y, columns, reach, minimum=0.0, least=0, extents=Non
                 return first
 
     for net in sorted(spans, key=lambda net: (spans[net][0], net)):
-        if net in assigned:
+        if net in placed:
             continue
         prefix, _, local = net.rpartition(".")
         partner = f"{prefix}.{PAIRS[local]}".lstrip(".") if local in PAIRS else None
+        stack = group(net)
+        free = stacks[stack]
         if partner in spans:
             low, high = min(spans[net][0], spans[partner][0]), max(spans[net][1], spans[partner][1])
             if local in TWINS and spans[net][1] + TRACK_GAP < spans[partner][0]:
-                assigned[net] = assigned[partner] = take(3, low, high) + 1
+                placed[net] = placed[partner] = (stack, take(free, 3, low, high) + 1)
             else:
-                first = take(5, low, high)
-                assigned[net], assigned[partner] = first + 1, first + 3
+                first = take(free, 5, low, high)
+                placed[net], placed[partner] = (stack, first + 1), (stack, first + 3)
         elif local in SPACED:
-            assigned[net] = take(3, *spans[net]) + 1
+            placed[net] = (stack, take(free, 3, *spans[net]) + 1)
         else:
-            assigned[net] = take(1, *spans[net])
-    tracks = free
+            placed[net] = (stack, take(free, 1, *spans[net]))
+    lower, middle, upper = (len(stack) for stack in stacks)
+    for net, (stack, index) in placed.items():
+        assigned[net] = index + (0, lower, lower + middle + upper - 1 - 2 * index)[stack]
+    tracks = [0] * (lower + middle + upper)
     crossing = {side for _, _, level, side in pins if level == 2} == {"above", "below"}
     margin = 0.9 if crossing else 0.3
     height = max(minimum, max(len(tracks), least) * TRACK_PITCH + margin + 0.3 if tracks else 0.0)
@@ -757,10 +776,12 @@ CAPTURE_N = ["xrarm3", "xcaphigh3bc", "xcaphigh3bb", "xcaphigh3ba", "xcaplow3ba"
              "xcaphigh1bb", "xcaphigh1ba", "xcaplow1ba", "xcaplow1bb"]
 CAPTURE_P = ["xsarm3a", "xsarm3b", "xsarm3c", "xsarm3d", "xprehigh3b", "xprelow3b",
              "xsarm2a", "xsarm2b", "xsarm2c", "xsarm2d", "xprehigh2b", "xprelow2b", "xprehigh1b", "xprelow1b"]
-COMPARATOR_N = ["xiopx", "xiopn", "xevn1", "xvpn", "xlnp", "xlnn", "xvnn", "xevn2", "xionn", "xionx",
+# The latch pair sits in the middle, with op's devices and the gates it drives on the left and on's on
+# the right, so that the two latch nodes' tracks and stubs meet only at the pair.
+COMPARATOR_N = ["xionx", "xionn", "xvnn", "xlnp", "xlnn", "xvpn", "xiopn", "xiopx", "xevn2", "xevn1",
                 "xrsn1", "xrsn2", "xidln"]
-COMPARATOR_P = ["xiopp2", "xiopp1", "xevp1", "xvpp", "xpxp", "xpcp", "xfbp", "xlpp", "xpip", "xeqo",
-                "xeqx", "xpin", "xlpn", "xfbn", "xpcn", "xpxn", "xvnp", "xevp2", "xionp1", "xionp2",
+COMPARATOR_P = ["xionp1", "xionp2", "xvnp", "xfbp", "xpcp", "xpxp", "xpip", "xlpp", "xeqo", "xeqx",
+                "xlpn", "xpin", "xpxn", "xpcn", "xfbn", "xvpp", "xiopp2", "xiopp1", "xevp2", "xevp1",
                 "xrsp1", "xrsp2", "xidlp"]
 LOGIC_N = ["xrunn2", "xrunn1", "xstopn1", "xstopn2", "xstopn3", "xcvin", "xcvn1", "xcvn2", "xcvn3", "xcvn4",
            "xcvn5", "xcvn6", "xof2n", "xof1n1", "xof1n2", "xof0n1", "xof0n2", "xoc1n", "xoc2n", "xoc3n"]
@@ -787,6 +808,9 @@ def drivers(kind):
     return names
 
 
+# The SAR's rows take their channel tracks by the side of their pins, so that the loop's stubs stay short.
+BY_SIDE = {"tracks": "by side"}
+
 QUANTIZER = [
     # coarse comparators and their clock buffer
     ("nmos", "down", side_by_side(COARSE_BLOCKS, COARSE[0][2]), 0.0, None, COARSE_INPUTS),
@@ -795,12 +819,12 @@ QUANTIZER = [
     ("caps", side_by_side(COARSE_BLOCKS, COARSE[3][1])),
 
     # SAR logic, latch and front end, each in a channel of its own, the last two under the top-plate islands
-    ("pmos", "up", within("xlogic", CAPTURE_P + LOGIC_P)),
-    ("nmos", "down", within("xlogic", CAPTURE_N + LOGIC_N)),
-    ("pmos", "up", within("xcomp", COMPARATOR_P), 2.0),
+    ("pmos", "up", within("xlogic", CAPTURE_P + LOGIC_P), BY_SIDE),
+    ("nmos", "down", within("xlogic", CAPTURE_N + LOGIC_N), BY_SIDE),
+    ("pmos", "up", within("xcomp", COMPARATOR_P), 2.0, BY_SIDE),
     # The front end's NMOS devices have no ties of their own, so the latch's NMOS ties reach under all
     # of it: LU.b fails on the reset switches otherwise.
-    ("nmos", "down", within("xcomp", COMPARATOR_N), 10.0, (FRONT_START, FRONT_START + 45.0)),
+    ("nmos", "down", within("xcomp", COMPARATOR_N), 10.0, (FRONT_START, FRONT_START + 45.0), BY_SIDE),
     ("pmos", "up", FRONT, FRONT_START),
 
     # capacitor array, reference decoupling, switches, drivers and sample clock buffers
@@ -824,7 +848,9 @@ def build_rows(plan, devices, library):
         name = f"quantizer_row{number}_{kind}"
         if kind in ("nmos", "pmos"):
             facing, entries, *place = settings
+            options = place.pop() if place and isinstance(place[-1], dict) else {}
             rows.append(device_row(name, kind, facing, entries, devices, library, *place))
+            rows[-1].by_side = options.get("tracks") == "by side"
         elif kind == "caps":
             rows.append(cap_row(name, *settings, devices, library))
         else:
