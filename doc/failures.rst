@@ -434,9 +434,32 @@ The wiring loaded the SAR's nets ten times the estimate
    plate, 25 to 40 fF on the comparator's internal nodes, 40 fF on its outputs, about 40 fF on
    the flags and 56 to 78 fF on the clock nets, after the rows were regrouped and the tracks
    spaced. On the first drawing the extracted SAR finished in 4.05 to 4.55 ns at tt. On the
-   second the timing bench's periods at tt finished by 3.63 ns, but the extracted thresholds lie
-   18 to 25 mV above ideal, against -15 to +11 mV on the schematic, and the cause has not been
-   found. Each top plate carries about 11 fF inside the array and 8 fF inside the input devices.
+   second the timing bench's periods at tt finished by 3.63 ns, but the extracted thresholds lay
+   18 to 25 mV above ideal, against -15 to +11 mV on the schematic (next entry). Each top plate carries about 11 fF inside the array and 8 fF inside the input devices.
+
+The later fine thresholds lay 20 mV high
+   On the extracted core every threshold that the SAR's second or third decision makes lay 17 to
+   25 mV above ideal at tt, 18 to 21 mV at ss_hot and 24 to 28 mV at ff_cold. A short deck that
+   bisects a few thresholds on copies of the extracted netlist placed the cause: without the
+   four coupling capacitors from the comparator's reset line rst to fp, fn, xp and xn (7.65 fF
+   in all) the thresholds came within 4 mV of their schematic places. rst falls at the start of
+   every decision and coupled 4.49 fF into fn against 1.42 fF into fp, and 1.54 fF into xn
+   against 0.20 fF into xp, because its track ran two tracks from fn and four from fp, the front
+   row was not a mirror image, and its column ran beside xn's. The front row's right half is now
+   drawn as the mirror image of its left with p and n exchanged (the tail and both equalizers in
+   halves, one on each side), topp and topn and fp and fn run between vss shields with empty
+   tracks around them, both nets of a matched pair take stubs of equal length, and rst's column
+   is placed first from the row's axis. The couplings are now 3.5 and 3.5 fF, and 0.26 and
+   0.48 fF. The later thresholds lie 1 to 9 mV above ideal at tt (the schematic gives -4 to
+   +6 mV), and the first-decision thresholds 3, 7, 11 and 15 at +2.9, -6.7, -10.1 and -13.4 mV,
+   which the schematic shows too (+10.1 to -11.5 mV): the first decision integrates while the
+   top plates still settle after the sample. What is left of the later ones comes from the
+   latch's own wiring on op and on (outn_1 to op 0.77 fF against outp_1 to on 1.88 fF). Tried
+   first: the mirrored front row alone (rst to fn fell only to 4.14 fF, its track dominated),
+   shields tied to every vss stub under the block (6 fF more on fp and fn), a shield block of
+   seven tracks (validn between two shields rose from 7 to 24 fF), and the latch rows mirrored
+   (evc coupled 5.2 against 2.9 fF into op and on). The shields add about 10 fF to fp and fn
+   and 6 fF to each top plate.
 
 The drawn SAR ran 0.7 ns slower than its schematic at ss_hot (open)
    On the extracted core at ss_hot the periods far from any threshold finished at 4.27 to

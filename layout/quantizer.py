@@ -35,6 +35,15 @@ PAIRS = {"topp": "topn", "fp": "fn", "xp": "xn", "op": "on", "il": "ir", "dl": "
 SAME_SPAN = {"il", "ir"}
 TWINS = {"il", "dl"}
 TWISTED = {"al": "ar"}
+# The SAR comparator's inputs and preamplifier outputs also take a vss track either side of their empty
+# neighbours, and an empty track outside each. The reset falls at the start of every decision, and on an
+# unshielded neighbouring track it kicked one side only: the later fine thresholds lay 20 mV high.
+SHIELDED = {"topp", "fp"}
+# matched nets on tracks of their own
+EVEN = {"validp": "validn", "validn": "validp"}
+# The front end's reset takes its column first, from the axis of the mirrored row outwards, so that it
+# does not run beside one latch source alone.
+CENTRED = {"rst"}
 # Clocks, the SAR loop's nets and the coarse decisions get empty neighbours too, against their
 # coupling load: the decisions run the height of the core from inverters of 1 um.
 SPACED = {"clkcq", "clksq", "clksb", "cmpp", "cmpn", "run", "high1b", "low1b", "high2b", "low2b",
@@ -169,6 +178,9 @@ class Row:
     spans: dict = field(default_factory=dict)
     by_side: bool = False
 
+    # centre of a row with mirrored devices
+    axis: float = None
+
 
 @dataclass
 class Band:
@@ -227,7 +239,7 @@ def device_row(name, kind, facing, entries, devices, library, start=0.0, ties=No
     """
     row = Row(gdstk.Cell(name), flipped=facing == "up", devices=True)
     cell, base, x = row.cell, 0.6, start + DEVICE_GAP
-    runs, finger = [], 0.0
+    runs, finger, first = [], 0.0, x
     items = list(mos_entries(entries, devices, library))
     widths = [max(box[1][0] for box in boxes(library.cells[item[1]], ACTIV)) for item in items]
     firsts = {}
@@ -299,9 +311,9 @@ def device_row(name, kind, facing, entries, devices, library, start=0.0, ties=No
             rect(cell, METAL[2], centre - 0.1, 0, centre + 0.1, base + 0.29)
             row.pins.append((centre, drain if stripe % 2 else source, 2, "bottom"))
         if runs and runs[-1][0] == device_kind:
-            runs[-1][2] = right
+            runs[-1][2:] = [right, mirrored]
         else:
-            runs.append([device_kind, x, right])
+            runs.append([device_kind, x, right, mirrored])
         x = right + DEVICE_GAP
         after_mirrored = mirrored
         owners += [block(entries[index])] * (len(row.pins) - len(owners))
@@ -321,12 +333,12 @@ def device_row(name, kind, facing, entries, devices, library, start=0.0, ties=No
 
     # body ties in short pieces along the far side of each run of the row's kind
     if ties:
-        runs = [[kind, min(ties[0], runs[0][1]), max(ties[1], runs[-1][2])]]
+        runs = [[kind, min(ties[0], runs[0][1]), max(ties[1], runs[-1][2]), runs[-1][3]]]
     pcell, supply, tap_width, tap_gap = TAPS[kind]
     tap = library.cells[library.want(pcell, w=f"{TAP_LENGTH:g}u", l=f"{tap_width:g}u")]
     tap_y = base + finger + TAP_GAP[kind]
     row.height = tap_y + tap_width + 0.5
-    for run_kind, start, end in runs:
+    for run_kind, start, end, mirrored_end in runs:
         if run_kind != kind:
             continue
         count = int((end - start + 0.6) // (TAP_LENGTH + tap_gap))
@@ -335,11 +347,13 @@ def device_row(name, kind, facing, entries, devices, library, start=0.0, ties=No
         for index in range(count):
             cell.add(gdstk.Reference(tap, (start - 0.3 + index * (TAP_LENGTH + tap_gap), tap_y)))
         if kind == "pmos":
-            rect(cell, NWELL, start - 0.65, 0, end + 0.35, row.height)
+            rect(cell, NWELL, start - 0.65, 0, end + (0.65 if mirrored_end else 0.35), row.height)
     rail = tap_y + tap_width / 2
     rect(cell, METAL[1], runs[0][1], rail - 0.13, runs[-1][2], rail + 0.13)
     row.taps.append((rail, supply, runs[0][1]))
     row.width = max(x, runs[-1][2] + DEVICE_GAP)
+    if any("mirrored" in entry.split() for entry in entries):
+        row.axis = (first + x - DEVICE_GAP) / 2
     return row
 
 
@@ -509,13 +523,14 @@ def assemble(name, rows, ports):
     crossing = [{side for _, _, level, side in pins if level == 2} == {"above", "below"} for pins in channels]
     stubs = [[x for x, _, level, side in pins if level == 4 or (crossing[index] and side == "below")]
              for index, pins in enumerate(channels)]
-    inner = sorted((max(found) - min(found), net) for net, found in spans.items()
+    inner = sorted((net.rpartition(".")[2] not in CENTRED, max(found) - min(found), net)
+                   for net, found in spans.items()
                    if len(found) > 1 and net not in ports and net not in SUPPLIES
                    and all(rows[index].devices for index in range(min(found), max(found))))
     # A band's blocks place their own columns, mirrored like their devices.
     hints = {net: x for row in rows for net, x in row.columns.items()}
-    columns.update({net: (hints[net], WIRE) for _, net in inner if net in hints})
-    for _, net in inner:
+    columns.update({net: (hints[net], WIRE) for *_, net in inner if net in hints})
+    for *_, net in inner:
         if net in hints:
             continue
         low, high = min(spans[net]), max(spans[net])
@@ -523,8 +538,12 @@ def assemble(name, rows, ports):
         blocked += [(x, INNER_GAP + COLUMN_PITCH * (net in SPACED or other in SPACED))
                     for other, (x, _) in columns.items() if min(spans[other]) <= high and max(spans[other]) >= low]
         xs = sorted(places[net])
+        start = xs[len(xs) // 2]
+        axes = [row.axis for row in rows[low:high] if row.axis is not None]
+        if net.rpartition(".")[2] in CENTRED and axes:
+            start = axes[0]
         for step in range(1000):
-            x = round(xs[len(xs) // 2] + (step + 1) // 2 * 0.05 * (-1) ** step, 3)
+            x = round(start + (step + 1) // 2 * 0.05 * (-1) ** step, 3)
             if all(abs(x - other) >= gap for other, gap in blocked):
                 columns[net] = (x, WIRE)
                 break
@@ -603,7 +622,7 @@ def draw_channel(top, pins, y, columns, reach, minimum=0.0, least=0, extents=Non
         return 0 if share < 0.35 else 2 if share > 0.65 else 1
 
     # Each track is free to the right of where its last net, or a matched net's empty neighbour, ends.
-    stacks, assigned, placed = ([], [], []), {}, {}
+    stacks, assigned, placed, shields = ([], [], []), {}, {}, []
 
     def take(free, count, low, high):
         for first in range(len(free) + 1):
@@ -612,6 +631,16 @@ def draw_channel(top, pins, y, columns, reach, minimum=0.0, least=0, extents=Non
                 free[first:first + count] = [high] * count
                 return first
 
+    # A shield joins the channel's vss track through an M2 lane clear of every stub just beyond each end.
+    stubs = [x for x, _, _, _ in pins]
+
+    def lane(x, sign):
+        x += sign * COLUMN_PITCH
+        while any(abs(x - other) < COLUMN_PITCH for other in stubs):
+            x += sign * 0.05
+        stubs.append(round(x, 3))
+        return stubs[-1]
+
     for net in sorted(spans, key=lambda net: (spans[net][0], net)):
         if net in placed:
             continue
@@ -619,7 +648,13 @@ def draw_channel(top, pins, y, columns, reach, minimum=0.0, least=0, extents=Non
         partner = f"{prefix}.{PAIRS[local]}".lstrip(".") if local in PAIRS else None
         stack = group(net)
         free = stacks[stack]
-        if partner in spans:
+        if partner in spans and local in SHIELDED:
+            low, high = min(spans[net][0], spans[partner][0]), max(spans[net][1], spans[partner][1])
+            low, high = lane(low, -1), lane(high, 1)
+            first = take(free, 9, low, high)
+            placed[net], placed[partner] = (stack, first + 3), (stack, first + 5)
+            shields += [(stack, first + 1, low, high), (stack, first + 7, low, high)]
+        elif partner in spans:
             low, high = min(spans[net][0], spans[partner][0]), max(spans[net][1], spans[partner][1])
             if local in TWINS and spans[net][1] + TRACK_GAP < spans[partner][0]:
                 placed[net] = placed[partner] = (stack, take(free, 3, low, high) + 1)
@@ -633,6 +668,8 @@ def draw_channel(top, pins, y, columns, reach, minimum=0.0, least=0, extents=Non
     lower, middle, upper = (len(stack) for stack in stacks)
     for net, (stack, index) in placed.items():
         assigned[net] = index + (0, lower, lower + middle + upper - 1 - 2 * index)[stack]
+    shields = [(index + (0, lower, lower + middle + upper - 1 - 2 * index)[stack], low, high)
+               for stack, index, low, high in shields]
     tracks = [0] * (lower + middle + upper)
     crossing = {side for _, _, level, side in pins if level == 2} == {"above", "below"}
     margin = 0.9 if crossing else 0.3
@@ -676,6 +713,17 @@ def draw_channel(top, pins, y, columns, reach, minimum=0.0, least=0, extents=Non
                 vertical(top, stub, x, track_at(tracks_of[partner][x]), track_at(index + 1))
                 cut(top, stub if stub == 2 else 3, x, track_at(index + 1))
 
+    # Where pairs are shielded, the stubs of both nets of every matched pair run as far as those of the
+    # net on the farther track, so that both see the same length of their neighbours' stubs.
+    mates = {}
+    if shields:
+        for net in assigned:
+            prefix, _, local = net.rpartition(".")
+            other = PAIRS.get(local) or EVEN.get(local)
+            partner = f"{prefix}.{other}".lstrip(".") if other else None
+            if partner in assigned:
+                mates[net], mates[partner] = partner, net
+
     for net, index in assigned.items():
         track = y + margin + TRACK_PITCH / 2 + index * TRACK_PITCH
         xs = [x for x, other, _, _ in pins if other == net]
@@ -704,8 +752,24 @@ def draw_channel(top, pins, y, columns, reach, minimum=0.0, least=0, extents=Non
                 cut(top, 2, x, y + 0.4)
                 cut(top, 3, x, y + 0.4)
                 edge, level = y + 0.4, 4
-            vertical(top, level, x, edge, track)
+            far = track
+            if net in mates:
+                other = y + margin + TRACK_PITCH / 2 + assigned[mates[net]] * TRACK_PITCH
+                far = min(track, other) if side == "above" else max(track, other)
+            vertical(top, level, x, edge, far)
             cut(top, level if level == 2 else 3, x, track)
+
+    # shields, joined at both ends to the vss track
+    for index, low, high in shields:
+        if "vss" not in assigned:
+            raise SystemExit("quantizer: a channel with shields needs a vss track")
+        track = y + margin + TRACK_PITCH / 2 + index * TRACK_PITCH
+        ground = y + margin + TRACK_PITCH / 2 + assigned["vss"] * TRACK_PITCH
+        horizontal(top, 3, track, low, high)
+        for x in (low, high):
+            vertical(top, 2, x, ground, track)
+            cut(top, 2, x, ground)
+            cut(top, 2, x, track)
     return y + height
 
 
@@ -764,11 +828,15 @@ ARRAY = [
 
 # SAR comparator front end under the top-plate islands, the reset switches at its ends. The input
 # devices run ABBA BAAB about the tail, so each side has one device at an end and the same centroid.
+# The right half is the mirror image of the left with p and n exchanged, so that every stub sees its
+# partner's neighbours. The tail and the two equalizers are drawn in halves, one on each side; the right
+# half of an equalizer has its drain and source exchanged, which makes it the mirror image of the left.
 FRONT_START = 0.0
-FRONT = within("xarray", ["xrstp"]) + within("xcomp", [
-    "xmp", "xrfp", "xcfpp", "xcfpn", "xrfe", "dummy xinp1", "xinp1", "xinn1", "xinn2", "xinp2", "xtail",
-    "xinn3", "xinp3", "xinp4", "xinn4", "dummy xinn4", "xcfnn", "xcfnp", "xrfn", "xmn",
-]) + within("xarray", ["xequal", "xrstn"])
+FRONT = within("xarray", ["xrstp", "xequal/2"]) + within("xcomp", [
+    "xmp", "xrfp", "xcfpp", "xcfpn", "xrfe/2", "dummy xinp1", "xinp1", "xinn1", "xinn2", "xinp2", "xtail/2",
+    "mirrored xtail/2", "mirrored xinn3", "mirrored xinp3", "mirrored xinp4", "mirrored xinn4", "dummy xinn4",
+    "mirrored swapped xrfe/2", "mirrored xcfnp", "mirrored xcfnn", "mirrored xrfn", "mirrored xmn",
+]) + within("xarray", ["mirrored swapped xequal/2", "mirrored xrstn"])
 
 # SAR latch, and the logic with its capture stacks and arms apart
 CAPTURE_N = ["xrarm3", "xcaphigh3bc", "xcaphigh3bb", "xcaphigh3ba", "xcaplow3ba", "xcaplow3bb", "xcaplow3bc",

@@ -30,7 +30,7 @@ xinn3 fn inn s1 vdd sg13_lv_pmos w=10u l=0.3u ad=3.4p as=3.4p pd=20.68u ps=20.68
 xinn4 fn inn s1 vdd sg13_lv_pmos w=10u l=0.3u ad=3.4p as=3.4p pd=20.68u ps=20.68u  $ matches xinp4
 xrfp fp rst vss vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ holds the output low until the array has settled
 xrfn fn rst vss vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ matches xrfp
-xrfe fp rst fn vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ equalizer, so that no decision is remembered
+xrfe fp rst fn vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u  $ equalizer, so that no decision is remembered, two fingers drawn either side of the tail
 xcfpp fp validp vss vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u  $ clears the output one gate after a decision
 xcfpn fp validn vss vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u  $ matches xcfpp
 xcfnp fn validp vss vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u  $ matches xcfpp

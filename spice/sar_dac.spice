@@ -6,7 +6,7 @@
 * The reset gates take CLKS itself, so that the top plates open before the bottom-plate switches.
 xrstp topp smp vrefn vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ gate 0.9 V above VREFN at ss, settles the top-plate CM in the track phase
 xrstn topn smp vrefn vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ matches xrstp
-xequal topp smp topn vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 150 ohm between the top plates, differential tau 20 ps
+xequal topp smp topn vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  $ 150 ohm between the top plates, differential tau 20 ps, two fingers drawn at the two ends
 
 * switch the coarse capacitor 1 (-300 mV comparator), 4 units
 * A clocked inverter of the opposite comparator output drives each bottom plate.

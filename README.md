@@ -56,7 +56,7 @@ specification's, and rows marked "project" are the project's own.
 | Array group sizes, 30 samples (project, five rows) | 2 % (mean and 3 sigma) | f2 -1.4 to 0.6 %; f1 -9.1 to 10.7 %; coarse groups -3.0 to 2.4 % | extracted core | f2 only |
 | Coarse-to-fine drift of y (project) | 150 mV | 109.0 mV (ff_cold), 42.4 (tt), 59.9 (ss_hot), 35.1 (ss_cold) | extracted core | yes |
 | Redundancy budget (project goal) | 150 mV | 165.8 mV: drift 109.0 + coarse offset 26.9 + common-mode shift 14.9 + 15 | extracted core and comparator schematic | no |
-| Drawn core: DRC errors, LVS | 0, match | 0, match (36,460 um2) | layout | yes |
+| Drawn core: DRC errors, LVS | 0, match | 0, match (37,020 um2, `signoff run signoff/quantizer.toml --only drc,lvs,pex` at commit of this layout) | layout | yes |
 | Model SNDR, model agreement, output logic | | not built yet | | no |
 
 The 256-period SNDR of the same run is 71.0 dB at tt, 68.0 dB at ss_hot, 61.8 dB at ss_cold
@@ -73,7 +73,7 @@ The plot shows the tt modulator run of the same CI run (extracted core), drawn b
 ![PSQ quantizer core](doc/quantizer_layout.png)
 
 The layout picture is rendered from `build/gds/quantizer.gds` by `make layout-picture`
-(`layout/snapshot.py`). The core is 134.9 um by 273.2 um: coarse comparators at the bottom,
+(`layout/snapshot.py`). The core is 134.9 um by 277.4 um: coarse comparators at the bottom,
 then the SAR logic, the SAR comparator's latch and front end under the two top-plate islands,
 the common-centroid capacitor array inside its ring of dummies with the reference decoupling
 beside it, and the capacitor drivers on top.
