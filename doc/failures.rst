@@ -450,10 +450,11 @@ The later fine thresholds lay 20 mV high
    halves, one on each side), topp and topn and fp and fn run between vss shields with empty
    tracks around them, both nets of a matched pair take stubs of equal length, and rst's column
    is placed first from the row's axis. The couplings are now 3.5 and 3.5 fF, and 0.26 and
-   0.48 fF. The later thresholds lie 1 to 9 mV above ideal at tt (the schematic gives -4 to
-   +6 mV), and the first-decision thresholds 3, 7, 11 and 15 at +2.9, -6.7, -10.1 and -13.4 mV,
-   which the schematic shows too (+10.1 to -11.5 mV): the first decision integrates while the
-   top plates still settle after the sample. What is left of the later ones comes from the
+   0.48 fF. In the timing bench at tt the later thresholds now lie -0.4 to +11.9 mV from ideal
+   (the schematic gives -4 to +6 mV in the short deck), and the first-decision thresholds 3, 7,
+   11 and 15 at +6.8, -7.3, -10.4 and -10.3 mV, a pattern that the schematic shows too (+10.1
+   to -11.5 mV): the first decision integrates while the top plates still settle after the
+   sample. What is left of the later ones comes from the
    latch's own wiring on op and on (outn_1 to op 0.77 fF against outp_1 to on 1.88 fF). Tried
    first: the mirrored front row alone (rst to fn fell only to 4.14 fF, its track dominated),
    shields tied to every vss stub under the block (6 fF more on fp and fn), a shield block of
@@ -470,7 +471,11 @@ The drawn SAR ran 0.7 ns slower than its schematic at ss_hot (open)
    comparator channels now pack the nets whose pins lie mostly below from the lower edge and
    those mostly above from the upper edge, and the comparator's latch pair sits in the middle
    of its rows with each side's devices beside it, so op and on carry 24 fF and cmpp and cmpn
-   31 and 34 fF. Far periods then finish at 4.02 to 4.42 ns at ss_hot and 3.94 to 4.30 ns at
+   31 and 34 fF. That order put both precharge devices of the latch on one side, and with the
+   front end's shields (previous entry) evc coupled 3.0 fF into xn against 0.5 fF into xp:
+   the later thresholds went back to 11 to 20 mV above ideal at tt, and the redundancy bench
+   gave 2 wrong codes at ff_cold. The comparator rows keep their mirror-symmetric order, and
+   the packing by side stays. Far periods then finish at 4.02 to 4.42 ns at ss_hot and 3.94 to 4.30 ns at
    ss_cold, and a decision 0.05 mV from a threshold at ss_hot after 4.58 ns instead of 4.92 ns
    (a short deck of the timing bench's clocks), with the same codes in ``quantizer_redundancy``
    at ff_cold and ss_hot. Faster variants were tried and not kept: wider valid inverters

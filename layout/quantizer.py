@@ -846,10 +846,10 @@ CAPTURE_P = ["xsarm3a", "xsarm3b", "xsarm3c", "xsarm3d", "xprehigh3b", "xprelow3
              "xsarm2a", "xsarm2b", "xsarm2c", "xsarm2d", "xprehigh2b", "xprelow2b", "xprehigh1b", "xprelow1b"]
 # The latch pair sits in the middle, with op's devices and the gates it drives on the left and on's on
 # the right, so that the two latch nodes' tracks and stubs meet only at the pair.
-COMPARATOR_N = ["xionx", "xionn", "xvnn", "xlnp", "xlnn", "xvpn", "xiopn", "xiopx", "xevn2", "xevn1",
+COMPARATOR_N = ["xiopx", "xiopn", "xevn1", "xvpn", "xlnp", "xlnn", "xvnn", "xevn2", "xionn", "xionx",
                 "xrsn1", "xrsn2", "xidln"]
-COMPARATOR_P = ["xionp1", "xionp2", "xvnp", "xfbp", "xpcp", "xpxp", "xpip", "xlpp", "xeqo", "xeqx",
-                "xlpn", "xpin", "xpxn", "xpcn", "xfbn", "xvpp", "xiopp2", "xiopp1", "xevp2", "xevp1",
+COMPARATOR_P = ["xiopp2", "xiopp1", "xevp1", "xvpp", "xpxp", "xpcp", "xfbp", "xlpp", "xpip", "xeqo",
+                "xeqx", "xpin", "xlpn", "xfbn", "xpcn", "xpxn", "xvnp", "xevp2", "xionp1", "xionp2",
                 "xrsp1", "xrsp2", "xidlp"]
 LOGIC_N = ["xrunn2", "xrunn1", "xstopn1", "xstopn2", "xstopn3", "xcvin", "xcvn1", "xcvn2", "xcvn3", "xcvn4",
            "xcvn5", "xcvn6", "xof2n", "xof1n1", "xof1n2", "xof0n1", "xof0n2", "xoc1n", "xoc2n", "xoc3n"]
