@@ -46,21 +46,24 @@ specification's, and rows marked "project" are the project's own.
 | Second integrator loop phase margin | 55 deg | 57.6 deg (ff_cold) | schematic | yes |
 | OTA1 and OTA2 common-mode loop margins | 45 deg | 56.8 and 53.7 deg (ss_cold) | schematic | yes |
 | DAC unit error, 30 samples | 0.3 % (sigma) | 0.107 % | schematic | yes |
-| Coarse comparator offset, 30 samples | 75 mV (3 sigma) | -26.9 to 14.5 mV at tt, -7.2 mV without mismatch (`signoff sim` at commit 5a98a28) | extracted core | yes |
-| Quantizer ready after the coarse strobe | 4.2 ns | 3.66 ns (tt), 3.01 ns (ff_cold), 4.81 ns (ss_cold); no figure at ss_hot, where a period near one threshold is not done by the SAR reset and the others reach 4.92 ns (`signoff sim` at commit 790a556) | extracted core | tt and ff_cold only |
-| Redundancy, wrong codes in 22 periods | 0 | 4 at ff_cold (`signoff sim` at commit 5a98a28), 0 at tt, ss_hot and ss_cold | extracted core | no |
+| Coarse comparator offset, 30 samples | 75 mV (3 sigma) | -23.6 to 12.8 mV at tt, -7.2 mV without mismatch (`signoff sim` at commit 8dd242f) | extracted core | yes |
+| Quantizer ready after the coarse strobe | 4.2 ns | 3.69 ns (tt), 4.83 ns (ss_hot), 4.58 ns (ss_cold), 2.94 ns (ff_cold) (`signoff sim` at commit 8dd242f) | extracted core | tt and ff_cold only |
+| Redundancy, wrong codes in 22 periods | 0 | 0 at every corner (`signoff sim` at commit 8dd242f) | extracted core | yes |
 | Direct step in by the coarse strobe (project) | 80 % | 87.3 % (ss_hot) | schematic | yes |
 | DAC update after CLKD (project) | 0.2 ns | 0.172 ns (ss_cold), 0.146 ns at tt | schematic | yes |
 | Coarse threshold shift, pair 10 mV off VCMQ (project) | 20 mV | 14.9 mV (ss_cold) | comparator schematic alone | yes |
-| SAR comparator offset, 30 samples (project) | 5 mV (mean and 3 sigma) | -11.3 to 9.0 mV | extracted core | no |
-| Array group sizes, 30 samples (project, five rows) | 2 % (mean and 3 sigma) | f2 -1.4 to 0.6 %; f1 -9.1 to 10.7 %; coarse groups -3.0 to 2.4 % | extracted core | f2 only |
+| SAR comparator offset, 30 samples (project) | 5 mV (mean and 3 sigma) | -0.78 to 13.37 mV, sigma 2.36 mV (`signoff sim` at commit 8dd242f) | extracted core | no |
+| Array group sizes, 30 samples (project, five rows) | 2 % (mean and 3 sigma) | f2 -2.02 to -0.26 %; f1 0.28 to 11.9 %; coarse groups -1.30 to 0.23, -1.22 to 0.79 and -2.15 to -0.15 % (`signoff sim` at commit 8dd242f) | extracted core | coarse1 and coarse2 only |
 | Coarse-to-fine drift of y (project) | 150 mV | 109.0 mV (ff_cold), 42.4 (tt), 59.9 (ss_hot), 35.1 (ss_cold) | extracted core | yes |
-| Redundancy budget (project goal) | 150 mV | 165.8 mV: drift 109.0 + coarse offset 26.9 + common-mode shift 14.9 + 15 | extracted core and comparator schematic | no |
-| Drawn core: DRC errors, LVS | 0, match | 0, match (37,020 um2, `signoff run signoff/quantizer.toml --only drc,lvs,pex` at commit of this layout) | layout | yes |
+| Redundancy budget (project goal) | 150 mV | 162.5 mV: drift 109.0 + coarse offset 23.6 + common-mode shift 14.9 + 15 | extracted core and comparator schematic | no |
+| Drawn core: DRC errors, LVS | 0, match | 0, match (37,020 um2, `signoff run signoff/quantizer.toml --only drc,lvs,pex` at commit 8dd242f) | layout | yes |
 | Model SNDR, model agreement, output logic | | not built yet | | no |
 
-The 256-period SNDR of the same run is 71.0 dB at tt, 68.0 dB at ss_hot, 61.8 dB at ss_cold
-and 68.1 dB at ff_cold. It is a reported figure with only a few noise bins, not a row. Power is
+The modulator rows come from that run, on the drawing of that commit. On the core with the
+coarse comparators drawn mirrored (commit 5a98a28), one `signoff sim` run of the modulator at
+ff_cold gave an end-code run of 0, 108.9 mV of drift, 12.2 mW and 69.5 dB. The 256-period
+SNDR of the CI run is 71.0 dB at tt, 68.0 dB at ss_hot, 61.8 dB at ss_cold and 68.1 dB at
+ff_cold. It is a reported figure with only a few noise bins, not a row. Power is
 judged at tt alone, and the same run drew 12.1 mW at ff_cold. Each modulator corner took 48 to
 57 minutes on one core in that run, and the run took 63 minutes. Rows that are not met stand in
 `signoff/pending` with their reasons, and `doc/failures.rst` gives the causes found so far.
