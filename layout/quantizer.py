@@ -177,7 +177,6 @@ class Row:
     tracks: int = 0
     spans: dict = field(default_factory=dict)
     by_side: bool = False
-
     # centre of a row with mirrored devices
     axis: float = None
 
@@ -844,8 +843,8 @@ CAPTURE_N = ["xrarm3", "xcaphigh3bc", "xcaphigh3bb", "xcaphigh3ba", "xcaplow3ba"
              "xcaphigh1bb", "xcaphigh1ba", "xcaplow1ba", "xcaplow1bb"]
 CAPTURE_P = ["xsarm3a", "xsarm3b", "xsarm3c", "xsarm3d", "xprehigh3b", "xprelow3b",
              "xsarm2a", "xsarm2b", "xsarm2c", "xsarm2d", "xprehigh2b", "xprelow2b", "xprehigh1b", "xprelow1b"]
-# The latch pair sits in the middle, with op's devices and the gates it drives on the left and on's on
-# the right, so that the two latch nodes' tracks and stubs meet only at the pair.
+# The latch pair sits in the middle, and each side's devices mirror the other's about it, so that the
+# precharge clock evc couples into both latch sources alike.
 COMPARATOR_N = ["xiopx", "xiopn", "xevn1", "xvpn", "xlnp", "xlnn", "xvnn", "xevn2", "xionn", "xionx",
                 "xrsn1", "xrsn2", "xidln"]
 COMPARATOR_P = ["xiopp2", "xiopp1", "xevp1", "xvpp", "xpxp", "xpcp", "xfbp", "xlpp", "xpip", "xeqo",
@@ -925,8 +924,8 @@ def build_rows(plan, devices, library):
             table, caps = settings
             rows.append(beside(name, array_row(f"{name}_units", table, devices, library),
                                cap_row(f"{name}_caps", caps, devices, library)))
-        mirrored = ", mirrored" if rows[-1].flipped else ""
-        print(f"quantizer: {name} {rows[-1].width:.1f} x {rows[-1].height:.1f} um{mirrored}", flush=True)
+        flipped = ", flipped" if rows[-1].flipped else ""
+        print(f"quantizer: {name} {rows[-1].width:.1f} x {rows[-1].height:.1f} um{flipped}", flush=True)
     print(f"quantizer: {len(rows)} rows placed", flush=True)
     return rows
 
