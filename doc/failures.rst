@@ -391,8 +391,13 @@ Array steps read on the top plates spread more than the units (open)
    f1 group spreads with a sigma of 2.3 % over 30 samples, far more than two units of 0.4 %
    each, and its mean moved from +5.8 % at reltol 1e-3 to -2.8 % at 3e-4 and 1e-4 on the second
    cut. The reading holds either the f1 step still settling at the third decision or the
-   comparator's own kickback, which differs from sample to sample. The cause is not traced,
-   and ``array_f1`` and ``array_coarse1`` stay in ``signoff/pending``.
+   comparator's own kickback, which differs from sample to sample. On the extracted core the
+   array and the references still creep for more than 300 ps after each flag (seen at ss_hot
+   in a short deck of the timing bench's clocks), and every redrawing of the SAR moved the
+   readings although the units stayed the same: with the SAR's channels and front end redrawn
+   the f1 mean went from 0.8 % to 6.1 % and the f2 group from -1.4 to 0.6 % to -2.02 to
+   -0.26 % over 30 samples at tt. The readings follow the SAR's timing, and the rows that
+   miss stay in ``signoff/pending``.
 
 Drawn core
 ----------
