@@ -557,5 +557,6 @@ The modulator still takes 34 to 42 minutes a corner (open)
    in the whole CI run each corner took 48 to 57 minutes of wall time beside the quantizer
    benches, so that run took 63 minutes. The same slice, made again with seven other
    simulations on the machine, took 126 s of CPU (5,840 accepted timepoints, 113 s of device
-   evaluation), about 34 minutes for the whole run. The 30-minute aim stays in
-   ``signoff/pending``.
+   evaluation), about 34 minutes for the whole run. In the CI run of commit 91032a2 the four
+   corners started 9.5 minutes in and took 29 to 36 minutes of wall time each, and the run took
+   2784 s. The 30-minute aim stays in ``signoff/pending``.

@@ -31,42 +31,40 @@ the direct path that compensates that delay.
 The PSQ quantizer core is drawn (`layout/quantizer.py`, `make layout`), passes DRC and LVS, and
 every bench that uses the quantizer, the whole modulator too, simulates its extracted netlist
 (capacitance only). The loop filter, the DAC and their benches are schematic. Every figure below
-comes from one `.ci/run` of commit a83b3be in a clean clone (`make test`, which runs
-`signoff run` on both configurations), except where a row names another run. Limits are the
+comes from one `.ci/run` of commit 91032a2 in a clean clone (`make test`, which runs
+`signoff run` on both configurations), which took 2784 s on 8 cores. Limits are the
 specification's, and rows marked "project" are the project's own.
 
 | Row | Limit | Figure (worst corner) | Source | Met |
 |---|---|---|---|---|
 | Whole modulator at tt, longest end-code run | 3 periods | 0 | extracted core | yes |
-| Whole modulator at every corner, longest end-code run | 3 periods | 0 at every corner | extracted core | yes |
-| Power at tt (supply, references, bias) | 10 mW | 9.10 mW | extracted core | yes |
+| Whole modulator at every corner, longest end-code run | 3 periods | 1 (ss_cold), 0 at the others | extracted core | yes |
+| Power at tt (supply, references, bias) | 10 mW | 9.09 mW | extracted core | yes |
 | First OTA UGBW with its integrator | 320 MHz | 728 MHz (ss_hot) | schematic | yes |
 | First OTA UGBW, stretch | 480 MHz | 728 MHz (ss_hot) | schematic | yes |
 | First integrator loop phase margin | 55 deg | 57.1 deg (ff_cold) | schematic | yes |
 | Second integrator loop phase margin | 55 deg | 57.6 deg (ff_cold) | schematic | yes |
 | OTA1 and OTA2 common-mode loop margins | 45 deg | 56.8 and 53.7 deg (ss_cold) | schematic | yes |
 | DAC unit error, 30 samples | 0.3 % (sigma) | 0.107 % | schematic | yes |
-| Coarse comparator offset, 30 samples | 75 mV (3 sigma) | -23.6 to 12.8 mV at tt, -7.2 mV without mismatch (`signoff sim` at commit 8dd242f) | extracted core | yes |
-| Quantizer ready after the coarse strobe | 4.2 ns | 3.69 ns (tt), 4.83 ns (ss_hot), 4.58 ns (ss_cold), 2.94 ns (ff_cold) (`signoff sim` at commit 8dd242f) | extracted core | tt and ff_cold only |
-| Redundancy, wrong codes in 22 periods | 0 | 0 at every corner (`signoff sim` at commit 8dd242f) | extracted core | yes |
+| Coarse comparator offset, 30 samples | 75 mV (3 sigma) | -23.6 to 12.8 mV at tt | extracted core | yes |
+| Quantizer ready after the coarse strobe | 4.2 ns | 4.83 ns (ss_hot), 4.58 ns (ss_cold), 3.69 ns (tt), 2.94 ns (ff_cold) | extracted core | tt and ff_cold only |
+| Redundancy, wrong codes in 22 periods | 0 | 0 at every corner | extracted core | yes |
 | Direct step in by the coarse strobe (project) | 80 % | 87.3 % (ss_hot) | schematic | yes |
-| DAC update after CLKD (project) | 0.2 ns | 0.172 ns (ss_cold), 0.146 ns at tt | schematic | yes |
+| DAC update after CLKD (project) | 0.2 ns | 0.172 ns (ss_cold) | schematic | yes |
 | Coarse threshold shift, pair 10 mV off VCMQ (project) | 20 mV | 14.9 mV (ss_cold) | comparator schematic alone | yes |
-| SAR comparator offset, 30 samples (project) | 5 mV (mean and 3 sigma) | -0.78 to 13.37 mV, sigma 2.36 mV (`signoff sim` at commit 8dd242f) | extracted core | no |
-| Array group sizes, 30 samples (project, five rows) | 2 % (mean and 3 sigma) | f2 -2.02 to -0.26 %; f1 0.28 to 11.9 %; coarse groups -1.30 to 0.23, -1.22 to 0.79 and -2.15 to -0.15 % (`signoff sim` at commit 8dd242f) | extracted core | coarse1 and coarse2 only |
-| Coarse-to-fine drift of y (project) | 150 mV | 109.0 mV (ff_cold), 42.4 (tt), 59.9 (ss_hot), 35.1 (ss_cold) | extracted core | yes |
-| Redundancy budget (project goal) | 150 mV | 162.5 mV: drift 109.0 + coarse offset 23.6 + common-mode shift 14.9 + 15 | extracted core and comparator schematic | no |
-| Drawn core: DRC errors, LVS | 0, match | 0, match (37,020 um2, `signoff run signoff/quantizer.toml --only drc,lvs,pex` at commit 8dd242f) | layout | yes |
+| SAR comparator offset, 30 samples (project) | 5 mV (mean and 3 sigma) | -0.78 to 13.37 mV, sigma 2.36 mV | extracted core | no |
+| Array group sizes, 30 samples (project, five rows) | 2 % (mean and 3 sigma) | f2 -2.02 to -0.26 %; f1 0.28 to 11.9 %; coarse groups -1.30 to 0.23, -1.22 to 0.79 and -2.15 to -0.15 % | extracted core | coarse1 and coarse2 only |
+| Coarse-to-fine drift of y (project) | 150 mV | 109.1 mV (ff_cold), 48.9 (tt), 39.5 (ss_hot), 75.0 (ss_cold) | extracted core | yes |
+| Redundancy budget (project goal) | 150 mV | 162.6 mV: drift 109.1 + coarse offset 23.6 + common-mode shift 14.9 + 15 | extracted core and comparator schematic | no |
+| Drawn core: DRC errors, LVS | 0, match | 0, match (37,020 um2) | layout | yes |
 | Model SNDR, model agreement, output logic | | not built yet | | no |
 
-The modulator rows come from that run, on the drawing of that commit. On the core with the
-coarse comparators drawn mirrored (commit 5a98a28), one `signoff sim` run of the modulator at
-ff_cold gave an end-code run of 0, 108.9 mV of drift, 12.2 mW and 69.5 dB. The 256-period
-SNDR of the CI run is 71.0 dB at tt, 68.0 dB at ss_hot, 61.8 dB at ss_cold and 68.1 dB at
-ff_cold. It is a reported figure with only a few noise bins, not a row. Power is
-judged at tt alone, and the same run drew 12.1 mW at ff_cold. Each modulator corner took 48 to
-57 minutes on one core in that run, and the run took 63 minutes. Rows that are not met stand in
-`signoff/pending` with their reasons, and `doc/failures.rst` gives the causes found so far.
+The 256-period SNDR of the same run is 73.5 dB at tt, 66.9 dB at ss_hot, 61.8 dB at ss_cold
+and 78.8 dB at ff_cold. It is a reported figure with only a few noise bins, not a row. Power is
+judged at tt alone, and the same run drew 12.1 mW at ff_cold. The four modulator corners started
+9.5 minutes into the run and took 29 to 36 minutes each beside the other benches. Rows that are
+not met stand in `signoff/pending` with their reasons, and `doc/failures.rst` gives the causes
+found so far.
 
 ![Codes and spectrum at tt](doc/spectrum.png)
 
