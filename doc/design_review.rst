@@ -183,7 +183,7 @@ runs named there.
        no more than 0.2 mV apart straddle it, so that one lies within 0.1 mV of it, and reports
        the slower of the two, up to the reset. On the first drawing of the core the thresholds
        lay 1 to 31 mV above ideal, and with the SAR's front end drawn as a mirror image they lie
-       -10.4 to +11.9 mV from ideal at tt.
+       -10.4 to +11.9 mV from ideal at tt (CI run of commit 726a48a, extracted core).
      - ``quantizer_timing`` in both configurations.
    * - The first cut's loop (out-of-band gain 2, matched for 0.66 T) gives 60.6 dB at -3 dBFS
        at RC x 1.21 in the behavioural loop, which leaves nothing for noise and mismatch.

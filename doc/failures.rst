@@ -440,7 +440,8 @@ The wiring loaded the SAR's nets ten times the estimate
    the flags and 56 to 78 fF on the clock nets, after the rows were regrouped and the tracks
    spaced. On the first drawing the extracted SAR finished in 4.05 to 4.55 ns at tt. On the
    second the timing bench's periods at tt finished by 3.63 ns, but the extracted thresholds lay
-   18 to 25 mV above ideal, against -15 to +11 mV on the schematic (next entry). Each top plate carries about 11 fF inside the array and 8 fF inside the input devices.
+   18 to 25 mV above ideal, against -15 to +11 mV on the schematic (next entry). Each top
+   plate carries about 11 fF inside the array and 8 fF inside the input devices.
 
 The later fine thresholds lay 20 mV high
    On the extracted core every threshold that the SAR's second or third decision makes lay 17 to
@@ -455,12 +456,13 @@ The later fine thresholds lay 20 mV high
    halves, one on each side), topp and topn and fp and fn run between vss shields with empty
    tracks around them, both nets of a matched pair take stubs of equal length, and rst's column
    is placed first from the row's axis. The couplings are now 3.5 and 3.5 fF, and 0.26 and
-   0.48 fF. In the timing bench at tt the later thresholds now lie -0.4 to +11.9 mV from ideal
-   (the schematic gives -4 to +6 mV in the short deck), and the first-decision thresholds 3, 7,
+   0.48 fF. In ``quantizer_timing`` at tt in the CI run of commit 726a48a (extracted core) the
+   later thresholds now lie -0.4 to +11.9 mV from ideal (the schematic gives -4 to +6 mV in the
+   short deck), and ``quantizer_redundancy`` gives 0 wrong codes at every corner in that run,
+   against 3 and 4 at ff_cold on the earlier drawings. The first-decision thresholds 3, 7,
    11 and 15 at +6.8, -7.3, -10.4 and -10.3 mV, a pattern that the schematic shows too (+10.1
    to -11.5 mV): the first decision integrates while the top plates still settle after the
-   sample. What is left of the later ones comes from the
-   latch's own wiring on op and on (outn_1 to op 0.77 fF against outp_1 to on 1.88 fF). Tried
+   sample. What is left of the later ones comes from the latch's own wiring on op and on (outn_1 to op 0.77 fF against outp_1 to on 1.88 fF). Tried
    first: the mirrored front row alone (rst to fn fell only to 4.14 fF, its track dominated),
    shields tied to every vss stub under the block (6 fF more on fp and fn), a shield block of
    seven tracks (validn between two shields rose from 7 to 24 fF), and the latch rows mirrored
@@ -480,10 +482,12 @@ The drawn SAR ran 0.7 ns slower than its schematic at ss_hot (open)
    front end's shields (previous entry) evc coupled 3.0 fF into xn against 0.5 fF into xp:
    the later thresholds went back to 11 to 20 mV above ideal at tt, and the redundancy bench
    gave 2 wrong codes at ff_cold. The comparator rows keep their mirror-symmetric order, and
-   the packing by side stays. Far periods then finish at 4.02 to 4.42 ns at ss_hot and 3.94 to 4.30 ns at
-   ss_cold, and a decision 0.05 mV from a threshold at ss_hot after 4.58 ns instead of 4.92 ns
-   (a short deck of the timing bench's clocks), with the same codes in ``quantizer_redundancy``
-   at ff_cold and ss_hot. Faster variants were tried and not kept: wider valid inverters
+   the packing by side stays. With the reordered rows, before the shields, far periods finished
+   at 4.02 to 4.42 ns at ss_hot and 3.94 to 4.30 ns at ss_cold, and a decision 0.05 mV from a
+   threshold at ss_hot after 4.58 ns instead of 4.92 ns (a short deck of the timing bench's
+   clocks on the extracted core), with the same codes in ``quantizer_redundancy`` at ff_cold
+   and ss_hot. On the committed drawing the slowest threshold takes 4.83 ns at ss_hot
+   (``quantizer_timing`` in the CI run of commit 726a48a). Faster variants were tried and not kept: wider valid inverters
    (0.11 ns, but the first bit flipped at -412 mV at ss_hot and the f1 reading moved by 5.7 %),
    wider precharge devices (the last decision repeated at ss_cold), a wider reset driver
    (0.2 ns slower, because it fights the pull-down), separate capture and logic rows (0.08 ns,
@@ -525,9 +529,9 @@ The drawn coarse comparator had -64.5 mV of offset
    comparator's own axis, the equalizer is split into two fingers with the clock beside one
    latch node each, dl and dr and il and ir share one track each, and al and ar swap tracks at
    the axis, so that each side sees the same neighbours. The offset is -7.2 mV at tt and
-   -6.4 mV at ff_cold (``comparator_offset`` without mismatch), the 0 mV and -300 mV
-   comparators agree with their schematic within about 1 mV, and 30 samples at tt give -26.9
-   to 14.5 mV (3 sigma about the mean). Tried first: a single equalizer at the axis (its gate
+   -6.4 mV at ff_cold (``comparator_offset`` without mismatch under ``signoff sim``, extracted
+   core), the 0 mV and -300 mV comparators agree with their schematic within about 1 mV, and
+   30 samples at tt give -23.6 to 12.8 mV (3 sigma about the mean, CI run of commit 726a48a). Tried first: a single equalizer at the axis (its gate
    contact beside ar gave -15.5 mV), pair tracks stacked two apart (+13.0 mV on the 0 mV
    comparator, from unequal distances to the other tracks), the clock track first (+10.4 mV),
    and the clock over the whole first comparator (+39 mV on the -300 mV one). The earlier
