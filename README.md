@@ -59,17 +59,18 @@ specification's, and rows marked "project" are the project's own.
 | Drawn core: DRC errors, LVS | 0, match | 0, match (37,020 um2) | layout | yes |
 | Model SNDR, model agreement, output logic | | not built yet | | no |
 
-The 256-period SNDR of the same run is 73.5 dB at tt, 66.9 dB at ss_hot, 61.8 dB at ss_cold
-and 78.8 dB at ff_cold. It is a reported figure with only a few noise bins, not a row. Power is
-judged at tt alone, and the same run drew 12.1 mW at ff_cold. The four modulator corners started
-9.5 minutes into the run and took 29 to 36 minutes each beside the other benches. Rows that are
-not met stand in `signoff/pending` with their reasons, and `doc/failures.rst` gives the causes
-found so far.
+The 256-period run leaves only four noise bins in the band, which is too few for an SNDR
+figure, so the SNDR is judged on the model. Power is judged at tt alone, and the same run drew
+12.1 mW at ff_cold. The four modulator corners started 9.5 minutes into the run and took 29 to
+36 minutes each beside the other benches. Rows that are not met stand in `signoff/pending` with
+their reasons, and `doc/failures.rst` gives the causes found so far.
 
 ![Codes and spectrum at tt](doc/spectrum.png)
 
 The plot shows the tt modulator run of the same CI run (extracted core), drawn by
-`scripts/plot_spectrum.py`.
+`scripts/plot_spectrum.py`. With the tone in bin 3 and a Hann window, only bins 5 to 8 of the
+band count as noise. The SNDR in the plot's title counts those four bins only and is not an SNDR
+figure.
 
 ![PSQ quantizer core](doc/quantizer_layout.png)
 
@@ -161,7 +162,7 @@ All three clocks come from outside at 160 MHz (T = 6.25 ns).
 | VINP, VINN | input | 1.2 Vpp differential full scale, common mode VCMI |
 | VCMI | input | 0.45 V, input common mode and first OTA output common mode |
 | VCMQ | input | VDD/2, second OTA output and quantizer common mode |
-| VREFP, VREFN | input | SAR references, centred on VCMQ |
+| VREFP, VREFN | input | SAR references, 0.75 V apart (10 LSB) and centred on VCMQ, each driven from 20 Ohm or less. With 50 Ohm, codes beside the first fine threshold of the top and bottom windows come out one LSB off at the fast corners. |
 | VC1P/VC1N, VC2P/VC2N, VC3P/VC3N | input | coarse threshold pairs for -300, 0 and +300 mV. Each pair must be centred on VCMQ within 10 mV at every supply, from the same ladder as VREFP and VREFN. |
 | IBOTA1, IBOTA2 | input | 20 uA each, sourced into a diode-connected NMOS |
 | IBDAC | input | Iu = 7.5 uA, sourced into a diode-connected NMOS. It must be a fixed voltage over an rppd resistor, so that Iu R1 and the full scale hold over the resistor corners. |
