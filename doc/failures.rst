@@ -563,4 +563,5 @@ The modulator still takes 34 to 42 minutes a corner (open)
    simulations on the machine, took 126 s of CPU (5,840 accepted timepoints, 113 s of device
    evaluation), about 34 minutes for the whole run. In the CI run of commit 91032a2 the four
    corners started 9.5 minutes in and took 29 to 36 minutes of wall time each, and the run took
-   2784 s. The 30-minute aim stays in ``signoff/pending``.
+   2784 s. In the CI run of commit 810ee79, with the same circuits and figures, they took 39 to
+   48 minutes and the run 3677 s. The 30-minute aim stays in ``signoff/pending``.

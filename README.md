@@ -68,9 +68,8 @@ their reasons, and `doc/failures.rst` gives the causes found so far.
 ![Codes and spectrum at tt](doc/spectrum.png)
 
 The plot shows the tt modulator run of the same CI run (extracted core), drawn by
-`scripts/plot_spectrum.py`. With the tone in bin 3 and a Hann window, only bins 5 to 8 of the
-band count as noise. The SNDR in the plot's title counts those four bins only and is not an SNDR
-figure.
+`scripts/plot_spectrum.py`. The SNDR in its title counts those four bins only (bins 5 to 8, with
+the tone in bin 3 and a Hann window) and is not an SNDR figure.
 
 ![PSQ quantizer core](doc/quantizer_layout.png)
 
@@ -162,7 +161,7 @@ All three clocks come from outside at 160 MHz (T = 6.25 ns).
 | VINP, VINN | input | 1.2 Vpp differential full scale, common mode VCMI |
 | VCMI | input | 0.45 V, input common mode and first OTA output common mode |
 | VCMQ | input | VDD/2, second OTA output and quantizer common mode |
-| VREFP, VREFN | input | SAR references, 0.75 V apart (10 LSB) and centred on VCMQ, each driven from 20 Ohm or less. With 50 Ohm, codes beside the first fine threshold of the top and bottom windows come out one LSB off at the fast corners. |
+| VREFP, VREFN | input | SAR references, 0.75 V apart (10 LSB) and centred on VCMQ, each driven from 20 Ohm or less, as the benches' ladder is. With 50 Ohm, codes beside the first fine threshold of the top and bottom windows came out one LSB off at ff_cold, at ff and 85 C, and at tt, in quantizer runs whose decks the project does not keep. |
 | VC1P/VC1N, VC2P/VC2N, VC3P/VC3N | input | coarse threshold pairs for -300, 0 and +300 mV. Each pair must be centred on VCMQ within 10 mV at every supply, from the same ladder as VREFP and VREFN. |
 | IBOTA1, IBOTA2 | input | 20 uA each, sourced into a diode-connected NMOS |
 | IBDAC | input | Iu = 7.5 uA, sourced into a diode-connected NMOS. It must be a fixed voltage over an rppd resistor, so that Iu R1 and the full scale hold over the resistor corners. |
